@@ -1,0 +1,42 @@
+250 MHz gm-C filter, third harmonic at 10 MHz and 200 mVpp differential after trim
+.include ../spice/gm_cell.spice
+.include ../spice/cmfb.spice
+.include ../spice/tune_dac.spice
+.include ../spice/buffer.spice
+.include ../spice/lpf_core.spice
+.include ../spice/lpf_top.spice
+.include fixture.spice
+
+vsup vdd 0 {vdd}
+.param vamp=0.2
+.param fin=10meg
+
+* FOURIER PRODUCTS
+* The correlators multiply the differential output by the first and third harmonics. Integrated over
+* whole periods, they give the harmonic amplitudes without a window.
+bout out 0 v=v(outp)-v(outn)
+bs1 s1 0 v=v(out)*sin(2*pi*fin*time)
+bc1 c1 0 v=v(out)*cos(2*pi*fin*time)
+bs3 s3 0 v=v(out)*sin(6*pi*fin*time)
+bc3 c3 0 v=v(out)*cos(6*pi*fin*time)
+rs1 s1 0 1meg
+rc1 c1 0 1meg
+rs3 s3 0 1meg
+rc3 c3 0 1meg
+rout out 0 1meg
+
+.include search.spice
+
+.control
+* The coupling corner near 0.7 MHz leaves a slow tail, so the window starts after 600 ns.
+tran 50p 1u 600n
+meas tran is1 integ v(s1) from=600n to=1u
+meas tran ic1 integ v(c1) from=600n to=1u
+meas tran is3 integ v(s3) from=600n to=1u
+meas tran ic3 integ v(c3) from=600n to=1u
+let a1 = sqrt(is1^2 + ic1^2)
+let a3 = sqrt(is3^2 + ic3^2)
+let hd3_dbc = db(a3 / a1)
+print hd3_dbc
+.endc
+.end

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Loop gain of each common-mode loop by Tian's double injection, from the cmloop deck's data files."""
+
+import math
+import os
+import sys
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+LOOPS = ("x", "y")
+CODES = (0, 31)
+
+
+def read_run(path):
+    """Frequency, v(x) and i(vi) of one AC run, as wrdata wrote them (f re im f re im)."""
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] < 3 or table.shape[1] != 6:
+        raise ValueError(f"{path}: expected rows of six columns, found {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: not a number in the data")
+    frequency = table[:, 0]
+    if not np.all(np.diff(frequency) > 0) or not np.array_equal(frequency, table[:, 3]):
+        raise ValueError(f"{path}: frequencies are not rising or the two columns disagree")
+    return frequency, table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]
+
+
+def tian(v1, i1, v2, i2):
+    """Loop gain from a voltage injection (v1, i1) and a current injection (v2, i2).
+
+    vi runs from x (+) to y, ii injects into x, v is v(x) and i is i(vi). A negative
+    feedback loop gives a positive real T at low frequency."""
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def crossover(frequency, gain):
+    """The first frequency where |T| falls through 1, interpolated in log f and dB."""
+    level = 20 * np.log10(np.abs(gain))
+    if level[0] <= 0:
+        raise ValueError("the loop gain is below 1 at the lowest frequency")
+    for k in range(1, len(level)):
+        if level[k] <= 0:
+            share = level[k - 1] / (level[k - 1] - level[k])
+            return math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    raise ValueError("the loop gain never falls to 1 within the sweep")
+
+
+def phase_at(frequency, gain, where):
+    """Unwrapped phase in degrees at one frequency, from the phase at the lowest frequency."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return float(np.interp(math.log(where), np.log(frequency), phase))
+
+
+def phase_margin(frequency, gain):
+    return 180 + phase_at(frequency, gain, crossover(frequency, gain))
+
+
+def loop(folder, name):
+    frequency, v1, i1 = read_run(Path(folder) / f"{name}_v.txt")
+    other, v2, i2 = read_run(Path(folder) / f"{name}_i.txt")
+    if not np.array_equal(frequency, other):
+        raise ValueError(f"{name}: the two injections were run at different frequencies")
+    return frequency, tian(v1, i1, v2, i2)
+
+
+def main(folder):
+    for name in (f"{node}_code{code}" for node in LOOPS for code in CODES):
+        frequency, gain = loop(folder, name)
+        print(f"{name}_lf_sign = {1 if gain[0].real > 0 else -1}")
+        print(f"{name}_crossover_mhz = {crossover(frequency, gain) / 1e6:.4g}")
+        print(f"pm_deg = {phase_margin(frequency, gain):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (KeyError, OSError, ValueError) as error:
+        sys.exit(f"loopgain: {error}")

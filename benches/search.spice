@@ -1,0 +1,66 @@
+.control
+
+* Every $ follows = or ( because ngspice strips " $" as a comment in an included file, even here.
+* Comparisons are written gt, le, eq and ne because > and < redirect a command's output.
+
+* SUCCESSIVE APPROXIMATION
+set trim_code=0
+set trim_found=1
+foreach trim_weight 16 8 4 2 1
+  let trim_try=$trim_code+$trim_weight
+  set trim_try="$&trim_try"
+  alterparam code=$trim_try
+  reset
+
+  * ngspice returns a single point for "ac lin 2", so three are run and the middle one is not used.
+  ac lin 3 10meg 250meg
+
+  * The including deck must save inp, inn, outp and outn. A gain that is not a number leaves trim_valid at 0.
+  let trim_gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+  let trim_above = trim_gain[2] gt (trim_gain[0] - 3)
+  let trim_valid = trim_above + (trim_gain[2] le (trim_gain[0] - 3))
+  set trim_above="$&trim_above"
+  set trim_valid="$&trim_valid"
+  destroy
+
+  if ($trim_valid eq 0)
+    set trim_found=0
+  end
+  if ($trim_above eq 0)
+    set trim_code=$trim_try
+  end
+end
+
+* CHECK OF THE CODE AND CODE + 1
+foreach trim_offset 0 1
+  let trim_try=$trim_code+$trim_offset
+  set trim_try="$&trim_try"
+  if ($trim_try gt 31)
+    set trim_found=0
+  else
+    alterparam code=$trim_try
+    reset
+    ac lin 3 10meg 250meg
+    let trim_gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+    let trim_above = trim_gain[2] gt (trim_gain[0] - 3)
+    let trim_valid = trim_above + (trim_gain[2] le (trim_gain[0] - 3))
+    set trim_above="$&trim_above"
+    set trim_valid="$&trim_valid"
+    destroy
+
+    if ($trim_valid eq 0)
+      set trim_found=0
+    end
+    if ($trim_above ne ($trim_offset))
+      set trim_found=0
+    end
+  end
+end
+
+* FINAL CODE
+alterparam code=$trim_code
+reset
+echo "trim_code = $trim_code"
+echo "trim_found = $trim_found"
+
+.endc

@@ -1,0 +1,58 @@
+250 MHz gm-C filter, common-mode settling after a supply ramp and from a latched start
+.include ../spice/gm_cell.spice
+.include ../spice/cmfb.spice
+.include ../spice/tune_dac.spice
+.include ../spice/buffer.spice
+.include ../spice/lpf_core.spice
+.include ../spice/lpf_top.spice
+.include fixture.spice
+
+* SUPPLY
+* A 100 ns ramp, or a fast one for the latched start, where the supply is up before the release.
+.param latched=0
+.param tramp={latched > 0.5 ? 1n : 100n}
+vsup vdd 0 pwl(0 0 {tramp} {vdd})
+
+* LATCHED START
+* Until 50 ns, 100 Ohm switches hold X at vss and Y at vdd, then open in 1 ns.
+vhold hold 0 pwl(0 {latched} 50n {latched} 51n 0)
+bholdxp xdut.xp 0 i=v(hold)*v(xdut.xp)/100
+bholdxn xdut.xn 0 i=v(hold)*v(xdut.xn)/100
+bholdyp xdut.yp 0 i=v(hold)*(v(xdut.yp)-v(vdd))/100
+bholdyn xdut.yn 0 i=v(hold)*(v(xdut.yn)-v(vdd))/100
+rhold hold 0 1meg
+
+* COMMON-MODE ERROR
+* The larger distance of the two nodes' common modes from vcm.
+berror error 0 v=max(abs((v(xdut.xp)+v(xdut.xn))/2-v(vcm)), abs((v(xdut.yp)+v(xdut.yn))/2-v(vcm)))
+rerror error 0 1meg
+
+.control
+foreach code 0 31
+  foreach start 0 1
+    alterparam code=$code
+    alterparam latched=$start
+    reset
+    tran 100p 1.2u
+
+    * The clock starts when vdd reaches 90 %, or at the release.
+    meas tran vfinal find v(vdd) at=1.2u
+    let v90 = 0.9 * vfinal
+    meas tran t90 when v(vdd)=$&v90 rise=1
+    let tstart = t90
+    if $start gt 0
+      let tstart = 51n
+    end
+    meas tran errend find v(error) at=1.2u
+    meas tran tlast when v(error)=10m cross=last
+    if errend lt 10m
+      let settle_us = (tlast - tstart) / 1u
+      print settle_us
+    else
+      echo "settle_us = failed (the common mode ends more than 10 mV from vcm)"
+    end
+    destroy
+  end
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+* Current-mode common-mode feedback for one integrating node
+.subckt cmfb xp xn iref vcp vdd vss nsense=1 msense=1 nref=4 kdiode=6 wint=10u
+
+* REFERENCE
+* Ring unit diode, so that its gate sits at the replica's vcm for the same current.
+* Ring counts go in as fingers (ng), so that each finger has the ring's width and narrow-width effect.
+xref iref iref vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
+xsink vcp iref vss vss sg13_lv_nmos w={nref*2.37u} l=0.3u ng={nref} ad={nref*0.1444p} pd={nref*2.37u} as={nref*1.795p} ps={nref*9.01u}
+
+* SENSE PAIR
+* Ring units matched to the input devices. The joined drains cancel the differential signal.
+xsensep sense xp vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
+xsensen sense xn vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
+
+* SENSE MIRROR
+* Short PMOS keeps the pole at the joined drains well above the loop.
+xsdiode sense sense vdd vdd sg13_lv_pmos w={nsense*6u} l=0.15u ad={nsense*2.04p} pd={nsense*12.68u} as={nsense*2.04p} ps={nsense*12.68u}
+xsmirror vcp sense vdd vdd sg13_lv_pmos w={msense*nsense*6u} l=0.15u ad={msense*nsense*2.04p} pd={msense*nsense*12.68u} as={msense*nsense*2.04p} ps={msense*nsense*12.68u}
+
+* LOAD DIODE
+* Same ring as the loads, carrying nref Iref - msense Isense - Itrim. A rise of the common mode lowers it.
+xvcp vcp vcp vdd vdd sg13_lv_pmos w={kdiode*2.37u} l=0.3u ng={kdiode} ad={kdiode*0.1444p} pd={kdiode*2.37u} as={kdiode*1.795p} ps={kdiode*9.01u}
+
+* PULL-DOWN
+* A node stuck high (loads off, the next stage's input off) has no other way down. The comparator
+* node stays near vss until the sense current doubles, so the pull-downs are off in operation.
+xpmirror pull sense vdd vdd sg13_lv_pmos w={nsense*6u} l=0.15u ad={nsense*2.04p} pd={nsense*12.68u} as={nsense*2.04p} ps={nsense*12.68u}
+xpsink pull iref vss vss sg13_lv_nmos w={nsense*9.48u} l=0.3u ng={nsense*4} ad={nsense*0.5776p} pd={nsense*9.48u} as={nsense*7.18p} ps={nsense*36.04u}
+xpullp xp pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
+xpulln xn pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
+
+* INTEGRAL PATH
+* The proportional path has a loop gain of only a few at DC, which leaves 10 to 20 mV of common-mode error
+* over codes. A second sense pair against a fixed copy of 2 Iref integrates that error on cint, and the trim
+* PMOS takes the diode current where the loads need it. The zero of this path sits well below the crossover.
+xholdp int xp vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
+xholdn int xn vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
+xrefsink refp iref vss vss sg13_lv_nmos w={nsense*4.98u} l=0.3u ng={nsense*2} ad={nsense*0.3032p} pd={nsense*4.98u} as={nsense*3.77p} ps={nsense*18.5u}   ; 5 % over two rings, because its drain sits 0.1 V below the reference diode
+xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*48u} l=0.3u ad={nsense*16.32p} pd={nsense*96.68u} as={nsense*16.32p} ps={nsense*96.68u}
+xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*48u} l=0.3u ad={nsense*16.32p} pd={nsense*96.68u} as={nsense*16.32p} ps={nsense*96.68u}
+xtrim vcp int vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p pd=16.68u as=2.72p ps=16.68u     ; up to about 160 uA with int near vss
+xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
+.ends cmfb

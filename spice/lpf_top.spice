@@ -1,0 +1,36 @@
+* 250 MHz gm-C channel filter macro
+.subckt lpf_top inp inn outp outn vcm ibias code4 code3 code2 code1 code0 vdd vss
+
+* FILTER CORE
+xcore inp inn xp xn yp yn vcpx vcpy vdd vss lpf_core
+
+* COMMON-MODE FEEDBACK
+* X is damped by gq and needs only a weak loop. Y carries the common-mode loop.
+* msense is set so that each node sits at vcm at tt, 27 C, code 12.
+xcmfbx xp xn irefx vcpx vdd vss cmfb nsense=1 msense=0.6 nref=6 kdiode=12 wint=27u
+xcmfby yp yn irefy vcpy vdd vss cmfb nsense=1 msense=1.95 nref=7 kdiode=9 wint=12u
+
+* TUNING AND BIAS
+xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss tune_dac
+
+* OUTPUT BUFFER
+xbuffer yp yn vbb ibuf outp outn vdd vss buffer
+
+* WIRE LOADS
+* Estimates for the routes between blocks, 0.1 fF/um of Metal2 to Metal4 over the planned lengths.
+xwxp xp vss cparasitic c=6f
+xwxn xn vss cparasitic c=6f
+xwyp yp vss cparasitic c=10f
+xwyn yn vss cparasitic c=10f
+xwvcpx vcpx vss cparasitic c=8f
+xwvcpy vcpy vss cparasitic c=8f
+xwirefx irefx vss cparasitic c=10f
+xwirefy irefy vss cparasitic c=10f
+xwvbb vbb vss cparasitic c=15f
+xwibuf ibuf vss cparasitic c=15f
+xwvcm vcm vss cparasitic c=20f
+xwinp inp vss cparasitic c=10f
+xwinn inn vss cparasitic c=10f
+xwoutp outp vss cparasitic c=20f
+xwoutn outn vss cparasitic c=20f
+.ends lpf_top

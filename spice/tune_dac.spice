@@ -1,0 +1,189 @@
+* DAC CELL
+
+* One cell is one DAC unit at a quarter of its current (ibias / 48). The
+* switch stays in series when on, so base, bit and reference cells match.
+.subckt tune_dac_cell out gate on vss
+xsource drain gate vss vss sg13_lv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 10 um2 at gm/Id 11 gives 1.4 % sigma a unit, 8 % of a unit on the 15 to 16 step
+xswitch out on drain vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; mV drop when on, L 0.5 um for low leakage when off
+.ends tune_dac_cell
+
+* PMOS UNIT
+
+.subckt tune_dac_pmos out gate vdd
+xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u ; 2 um for a 2 % mirror error over supply, W for 80 mV on the DAC cascode at ss, 85 C
+.ends tune_dac_pmos
+
+* TUNING DAC AND BIAS
+
+.subckt tune_dac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss
+
+* reference, 48 cells
+* The cascode is stacked on the cell diodes, so the ibias pin sits near 0.8 V
+* and every cascoded cell below sees the drain voltage of the reference cells.
+xcascode_reference ibias ibias bias vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u ; 2.5 uA in each 4 um finger
+xreference1 bias bias vdd vss tune_dac_cell
+xreference2 bias bias vdd vss tune_dac_cell
+xreference3 bias bias vdd vss tune_dac_cell
+xreference4 bias bias vdd vss tune_dac_cell
+xreference5 bias bias vdd vss tune_dac_cell
+xreference6 bias bias vdd vss tune_dac_cell
+xreference7 bias bias vdd vss tune_dac_cell
+xreference8 bias bias vdd vss tune_dac_cell
+xreference9 bias bias vdd vss tune_dac_cell
+xreference10 bias bias vdd vss tune_dac_cell
+xreference11 bias bias vdd vss tune_dac_cell
+xreference12 bias bias vdd vss tune_dac_cell
+xreference13 bias bias vdd vss tune_dac_cell
+xreference14 bias bias vdd vss tune_dac_cell
+xreference15 bias bias vdd vss tune_dac_cell
+xreference16 bias bias vdd vss tune_dac_cell
+xreference17 bias bias vdd vss tune_dac_cell
+xreference18 bias bias vdd vss tune_dac_cell
+xreference19 bias bias vdd vss tune_dac_cell
+xreference20 bias bias vdd vss tune_dac_cell
+xreference21 bias bias vdd vss tune_dac_cell
+xreference22 bias bias vdd vss tune_dac_cell
+xreference23 bias bias vdd vss tune_dac_cell
+xreference24 bias bias vdd vss tune_dac_cell
+xreference25 bias bias vdd vss tune_dac_cell
+xreference26 bias bias vdd vss tune_dac_cell
+xreference27 bias bias vdd vss tune_dac_cell
+xreference28 bias bias vdd vss tune_dac_cell
+xreference29 bias bias vdd vss tune_dac_cell
+xreference30 bias bias vdd vss tune_dac_cell
+xreference31 bias bias vdd vss tune_dac_cell
+xreference32 bias bias vdd vss tune_dac_cell
+xreference33 bias bias vdd vss tune_dac_cell
+xreference34 bias bias vdd vss tune_dac_cell
+xreference35 bias bias vdd vss tune_dac_cell
+xreference36 bias bias vdd vss tune_dac_cell
+xreference37 bias bias vdd vss tune_dac_cell
+xreference38 bias bias vdd vss tune_dac_cell
+xreference39 bias bias vdd vss tune_dac_cell
+xreference40 bias bias vdd vss tune_dac_cell
+xreference41 bias bias vdd vss tune_dac_cell
+xreference42 bias bias vdd vss tune_dac_cell
+xreference43 bias bias vdd vss tune_dac_cell
+xreference44 bias bias vdd vss tune_dac_cell
+xreference45 bias bias vdd vss tune_dac_cell
+xreference46 bias bias vdd vss tune_dac_cell
+xreference47 bias bias vdd vss tune_dac_cell
+xreference48 bias bias vdd vss tune_dac_cell
+
+* DAC cascode
+xcascode_dac mirror ibias dac vss sg13_lv_nmos w=20u l=0.5u ng=5 ad=4.08p as=4.08p pd=26.04u ps=26.04u ; 2.5 uA a finger at code 12, as in the reference
+
+* base, 18 units
+xbase1 dac bias vdd vss tune_dac_cell
+xbase2 dac bias vdd vss tune_dac_cell
+xbase3 dac bias vdd vss tune_dac_cell
+xbase4 dac bias vdd vss tune_dac_cell
+xbase5 dac bias vdd vss tune_dac_cell
+xbase6 dac bias vdd vss tune_dac_cell
+xbase7 dac bias vdd vss tune_dac_cell
+xbase8 dac bias vdd vss tune_dac_cell
+xbase9 dac bias vdd vss tune_dac_cell
+xbase10 dac bias vdd vss tune_dac_cell
+xbase11 dac bias vdd vss tune_dac_cell
+xbase12 dac bias vdd vss tune_dac_cell
+xbase13 dac bias vdd vss tune_dac_cell
+xbase14 dac bias vdd vss tune_dac_cell
+xbase15 dac bias vdd vss tune_dac_cell
+xbase16 dac bias vdd vss tune_dac_cell
+xbase17 dac bias vdd vss tune_dac_cell
+xbase18 dac bias vdd vss tune_dac_cell
+
+* bit 0, 1 unit
+xbit0_1 dac bias code0 vss tune_dac_cell
+
+* bit 1, 2 units
+xbit1_1 dac bias code1 vss tune_dac_cell
+xbit1_2 dac bias code1 vss tune_dac_cell
+
+* bit 2, 4 units
+xbit2_1 dac bias code2 vss tune_dac_cell
+xbit2_2 dac bias code2 vss tune_dac_cell
+xbit2_3 dac bias code2 vss tune_dac_cell
+xbit2_4 dac bias code2 vss tune_dac_cell
+
+* bit 3, 8 units
+xbit3_1 dac bias code3 vss tune_dac_cell
+xbit3_2 dac bias code3 vss tune_dac_cell
+xbit3_3 dac bias code3 vss tune_dac_cell
+xbit3_4 dac bias code3 vss tune_dac_cell
+xbit3_5 dac bias code3 vss tune_dac_cell
+xbit3_6 dac bias code3 vss tune_dac_cell
+xbit3_7 dac bias code3 vss tune_dac_cell
+xbit3_8 dac bias code3 vss tune_dac_cell
+
+* bit 4, 16 units
+xbit4_1 dac bias code4 vss tune_dac_cell
+xbit4_2 dac bias code4 vss tune_dac_cell
+xbit4_3 dac bias code4 vss tune_dac_cell
+xbit4_4 dac bias code4 vss tune_dac_cell
+xbit4_5 dac bias code4 vss tune_dac_cell
+xbit4_6 dac bias code4 vss tune_dac_cell
+xbit4_7 dac bias code4 vss tune_dac_cell
+xbit4_8 dac bias code4 vss tune_dac_cell
+xbit4_9 dac bias code4 vss tune_dac_cell
+xbit4_10 dac bias code4 vss tune_dac_cell
+xbit4_11 dac bias code4 vss tune_dac_cell
+xbit4_12 dac bias code4 vss tune_dac_cell
+xbit4_13 dac bias code4 vss tune_dac_cell
+xbit4_14 dac bias code4 vss tune_dac_cell
+xbit4_15 dac bias code4 vss tune_dac_cell
+xbit4_16 dac bias code4 vss tune_dac_cell
+
+* PMOS mirror, 1 to 4
+* The DAC runs at a quarter of I to save supply current, and each output
+* takes four PMOS units.
+xmirror mirror mirror vdd tune_dac_pmos
+
+* vcm replica
+xvcm1 vcm mirror vdd tune_dac_pmos
+xvcm2 vcm mirror vdd tune_dac_pmos
+xvcm3 vcm mirror vdd tune_dac_pmos
+xvcm4 vcm mirror vdd tune_dac_pmos
+xreplica vcm vcm vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u ; exactly one ring unit, the transconductor's input device
+
+* irefx and irefy
+xirefx1 irefx mirror vdd tune_dac_pmos
+xirefx2 irefx mirror vdd tune_dac_pmos
+xirefx3 irefx mirror vdd tune_dac_pmos
+xirefx4 irefx mirror vdd tune_dac_pmos
+xirefy1 irefy mirror vdd tune_dac_pmos
+xirefy2 irefy mirror vdd tune_dac_pmos
+xirefy3 irefy mirror vdd tune_dac_pmos
+xirefy4 irefy mirror vdd tune_dac_pmos
+
+* vbb, vcm raised by I through rppd
+* At 1.08 V the PMOS leaves saturation from about code 12 at 85 C, and vbb
+* then follows vdd instead of vcm.
+xvbb1 vbb mirror vdd tune_dac_pmos
+xvbb2 vbb mirror vdd tune_dac_pmos
+xvbb3 vbb mirror vdd tune_dac_pmos
+xvbb4 vbb mirror vdd tune_dac_pmos
+xshift vbb shift vss rppd w=1u l=23.4u ; 5.9 kOhm, 0.30 V at 50 uA
+xreplica_vbb shift shift vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u ; same ring unit as the vcm replica
+
+* ibuf, 12 cells and 1 to 4
+xcascode_copy copy_mirror ibias copy vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 2.5 uA a finger, as in the reference
+xcopy1 copy bias vdd vss tune_dac_cell
+xcopy2 copy bias vdd vss tune_dac_cell
+xcopy3 copy bias vdd vss tune_dac_cell
+xcopy4 copy bias vdd vss tune_dac_cell
+xcopy5 copy bias vdd vss tune_dac_cell
+xcopy6 copy bias vdd vss tune_dac_cell
+xcopy7 copy bias vdd vss tune_dac_cell
+xcopy8 copy bias vdd vss tune_dac_cell
+xcopy9 copy bias vdd vss tune_dac_cell
+xcopy10 copy bias vdd vss tune_dac_cell
+xcopy11 copy bias vdd vss tune_dac_cell
+xcopy12 copy bias vdd vss tune_dac_cell
+xcopy_mirror copy_mirror copy_mirror vdd tune_dac_pmos
+xibuf1 ibuf copy_mirror vdd tune_dac_pmos
+xibuf2 ibuf copy_mirror vdd tune_dac_pmos
+xibuf3 ibuf copy_mirror vdd tune_dac_pmos
+xibuf4 ibuf copy_mirror vdd tune_dac_pmos
+
+.ends tune_dac

@@ -1,0 +1,78 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loopgain  # noqa: E402
+
+
+def two_poles(frequency, gain, first, second):
+    s = 2j * math.pi * frequency
+    return gain / (1 + s / (2 * math.pi * first)) / (1 + s / (2 * math.pi * second))
+
+
+def test_single_pole_crossover_and_margin():
+    frequency = np.logspace(5, 11, 400)
+    loop = two_poles(frequency, 100, 1e6, 1e15)
+    assert loopgain.crossover(frequency, loop) == pytest.approx(1e6 * math.sqrt(100**2 - 1), rel=2e-3)
+    assert loopgain.phase_margin(frequency, loop) == pytest.approx(90.6, abs=0.2)
+
+
+def test_two_poles_margin():
+    frequency = np.logspace(5, 11, 800)
+    loop = two_poles(frequency, 1000, 1e5, 1e8)
+    # |T| = 1 at 78.6 MHz, where the second pole costs atan(0.786) = 38.2 degrees
+    assert loopgain.crossover(frequency, loop) == pytest.approx(78.6e6, rel=5e-3)
+    assert loopgain.phase_margin(frequency, loop) == pytest.approx(51.8, abs=0.3)
+
+
+def test_margin_follows_the_later_pole_in_either_order():
+    frequency = np.logspace(5, 11, 800)
+    early = loopgain.phase_margin(frequency, two_poles(frequency, 1000, 1e5, 1e8))
+    late = loopgain.phase_margin(frequency, two_poles(frequency, 1000, 1e8, 1e5))
+    assert early == pytest.approx(late, abs=0.1)
+    assert early == pytest.approx(51.8, abs=0.3)
+
+
+def test_positive_feedback_shows_in_the_sign():
+    frequency = np.logspace(5, 11, 100)
+    loop = -two_poles(frequency, 10, 1e6, 1e15)
+    assert loop[0].real < 0
+
+
+def test_gain_below_one_or_never_falling_fails():
+    frequency = np.logspace(5, 11, 100)
+    with pytest.raises(ValueError):
+        loopgain.crossover(frequency, two_poles(frequency, 0.5, 1e6, 1e15))
+    with pytest.raises(ValueError):
+        loopgain.crossover(frequency, np.full(100, 10.0 + 0j))
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "1 nan 0 1 0 0\n2 1 0 2 0 0\n3 1 0 3 0 0\n",
+                                  "2 1 0 2 0 0\n1 1 0 1 0 0\n3 1 0 3 0 0\n"])
+def test_garbled_runs_fail(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises((ValueError, OSError, UserWarning)):
+        loopgain.read_run(path)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(OSError):
+        loopgain.loop(tmp_path, "x_code0")
+
+
+def test_tian_on_a_simulated_loop(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    shutil.copy(ROOT / "tests/cases/tian_toy.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_toy.sp"], cwd=tmp_path, check=True, capture_output=True)
+    frequency, loop = loopgain.loop(tmp_path, "toy")
+    assert loop[0].real == pytest.approx(8.333, rel=1e-3)
+    assert loopgain.crossover(frequency, loop) == pytest.approx(8.273 / (2 * math.pi * 0.8333e-9), rel=5e-3)
+    assert loopgain.phase_margin(frequency, loop) == pytest.approx(96.9, abs=0.3)
