@@ -16,8 +16,10 @@ TEST_HZ = 250e6
 DROP_DB = 3.0
 ROOM_TEMP = 27
 
+# An unknown model type is fatal too: with the kit's NQS card ignored, results change from run to run.
 NGSPICE_FAILURE = re.compile(
-    r"^\s*(error|fatal)\b.*|.*(timestep too small|simulation\(s\) aborted|no such command|unable to open|undefined parameter).*",
+    r"^\s*(error|fatal)\b.*|.*(timestep too small|simulation\(s\) aborted|no such command|unable to open"
+    r"|undefined parameter|unknown model type).*",
     re.IGNORECASE | re.MULTILINE)
 
 

@@ -10,7 +10,7 @@ xswitch out on drain vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u p
 * PMOS UNIT
 
 .subckt tune_dac_pmos out gate vdd
-xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u ; 2 um for a 2 % mirror error over supply, W for 80 mV on the DAC cascode at ss, 85 C
+xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u ; L 2 um keeps the 1 to 4 ratio within 2.2 % over supply, W leaves 80 mV on the DAC cascode at ss, 85 C
 .ends tune_dac_pmos
 
 * TUNING DAC AND BIAS
@@ -18,8 +18,8 @@ xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.7
 .subckt tune_dac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss
 
 * reference, 48 cells
-* The cascode is stacked on the cell diodes, so the ibias pin sits near 0.8 V
-* and every cascoded cell below sees the drain voltage of the reference cells.
+* The cascode is stacked on the cell diodes, so the ibias pin sits 0.55 to
+* 0.8 V above vss and every cascoded cell sees the reference cells' drain voltage.
 xcascode_reference ibias ibias bias vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u ; 2.5 uA in each 4 um finger
 xreference1 bias bias vdd vss tune_dac_cell
 xreference2 bias bias vdd vss tune_dac_cell
@@ -157,13 +157,13 @@ xirefy3 irefy mirror vdd tune_dac_pmos
 xirefy4 irefy mirror vdd tune_dac_pmos
 
 * vbb, vcm raised by I through rppd
-* At 1.08 V the PMOS leaves saturation from about code 12 at 85 C, and vbb
-* then follows vdd instead of vcm.
+* The shift grows with I, about 1.9 times from tt at code 12 to ss, 85 C at code 31, so it is
+* kept small enough that the PMOS stays saturated there.
 xvbb1 vbb mirror vdd tune_dac_pmos
 xvbb2 vbb mirror vdd tune_dac_pmos
 xvbb3 vbb mirror vdd tune_dac_pmos
 xvbb4 vbb mirror vdd tune_dac_pmos
-xshift vbb shift vss rppd w=1u l=23.4u ; 5.9 kOhm, 0.30 V at 50 uA
+xshift vbb shift vss rppd w=1u l=9.6u ; 2.5 kOhm, 0.125 V at 50 uA. More would take vbb past vdd - 0.15 V at ss, 85 C and code 31
 xreplica_vbb shift shift vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u ; same ring unit as the vcm replica
 
 * ibuf, 12 cells and 1 to 4

@@ -124,7 +124,8 @@ def test_garbled_data_file(tmp_path, text):
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xdut lpf_top", "error: measure fc failed",
                                   "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
-                                  "tran simulation(s) aborted", "fatal error in ngspice"])
+                                  "tran simulation(s) aborted", "fatal error in ngspice",
+                                  "Unknown model type pspnqs103va - ignored"])
 def test_ngspice_failure_in_log(line):
     assert trim.ngspice_failure(f"Circuit: * trim sweep\n{line}\nNo. of Data Rows : 1321\n") == line
 
@@ -223,9 +224,11 @@ def test_header_at_room_temperature():
 # NGSPICE ON THE STAND-IN
 
 def spice_folder(folder):
+    # Every compiled model is loaded, as sign-off does, because the kit's libraries also name the NQS model.
     assert shutil.which("ngspice"), "ngspice is not installed"
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}/psp103.osdi\nosdi {OSDI}/r3_cmc.osdi\n")
+    models = sorted(OSDI.glob("*.osdi"))
+    assert models, f"no compiled models in {OSDI}"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in models))
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
