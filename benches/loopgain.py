@@ -51,6 +51,8 @@ def crossover(frequency, gain):
 def phase_at(frequency, gain, where):
     """Unwrapped phase in degrees at one frequency, from the phase at the lowest frequency."""
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    # A loop that is negative at low frequency starts near -180 degrees, whichever sign its imaginary part has.
+    phase += (phase[0] + 270) % 360 - 270 - phase[0]
     return float(np.interp(math.log(where), np.log(frequency), phase))
 
 

@@ -23,9 +23,9 @@ xvcp vcp vcp vdd vdd sg13_lv_pmos w={kdiode*2.37u} l=0.3u ng={kdiode} ad={kdiode
 
 * PULL-DOWN
 * A node stuck high (loads off, the next stage's input off) has no other way down. The comparator
-* node stays near vss until the sense current doubles, so the pull-downs are off in operation.
-xpmirror pull sense vdd vdd sg13_lv_pmos w={nsense*6u} l=0.15u ad={nsense*2.04p} pd={nsense*12.68u} as={nsense*2.04p} ps={nsense*12.68u}
-xpsink pull iref vss vss sg13_lv_nmos w={nsense*9.48u} l=0.3u ng={nsense*4} ad={nsense*0.5776p} pd={nsense*9.48u} as={nsense*7.18p} ps={nsense*36.04u}
+* node stays near vss until a quarter of the sense current exceeds Iref, twice its value in operation.
+xpmirror pull sense vdd vdd sg13_lv_pmos w={nsense*1.5u} l=0.15u ad={nsense*0.51p} pd={nsense*3.68u} as={nsense*0.51p} ps={nsense*3.68u}
+xpsink pull iref vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
 xpullp xp pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
 xpulln xn pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
 
@@ -36,8 +36,8 @@ xpulln xn pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p
 xholdp int xp vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
 xholdn int xn vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
 xrefsink refp iref vss vss sg13_lv_nmos w={nsense*4.98u} l=0.3u ng={nsense*2} ad={nsense*0.3032p} pd={nsense*4.98u} as={nsense*3.77p} ps={nsense*18.5u}   ; 5 % over two rings, because its drain sits 0.1 V below the reference diode
-xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*48u} l=0.3u ad={nsense*16.32p} pd={nsense*96.68u} as={nsense*16.32p} ps={nsense*96.68u}
-xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*48u} l=0.3u ad={nsense*16.32p} pd={nsense*96.68u} as={nsense*16.32p} ps={nsense*96.68u}
+xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*48u} l=0.3u ng={nsense*6} ad={nsense*16.32p} pd={nsense*96.68u} as={nsense*16.32p} ps={nsense*96.68u}
+xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*48u} l=0.3u ng={nsense*6} ad={nsense*16.32p} pd={nsense*96.68u} as={nsense*16.32p} ps={nsense*96.68u}
 xtrim vcp int vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p pd=16.68u as=2.72p ps=16.68u     ; up to about 160 uA with int near vss
 xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
 .ends cmfb
