@@ -51,13 +51,14 @@ def crossover(frequency, gain):
 def phase_at(frequency, gain, where):
     """Unwrapped phase in degrees at one frequency, from the phase at the lowest frequency."""
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    # A loop that is negative at low frequency starts near -180 degrees, whichever sign its imaginary part has.
-    phase += (phase[0] + 270) % 360 - 270 - phase[0]
     return float(np.interp(math.log(where), np.log(frequency), phase))
 
 
 def phase_margin(frequency, gain):
-    return 180 + phase_at(frequency, gain, crossover(frequency, gain))
+    """Distance of T from -1 at the crossover, in (-180, 180]. Folding makes it independent of where the
+    unwrapped phase started, which for a loop that is negative at low frequency is +180 or -180."""
+    margin = 180 + phase_at(frequency, gain, crossover(frequency, gain))
+    return 180 - (180 - margin) % 360
 
 
 def loop(folder, name):

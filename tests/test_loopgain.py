@@ -46,17 +46,22 @@ def test_positive_feedback_shows_in_the_sign():
     assert loop[0].real < 0
 
 
-def test_negative_loop_starts_at_minus_180_either_way():
+def test_negative_loop_gives_one_margin_whichever_way_its_phase_starts():
     frequency = np.logspace(5, 11, 400)
     loop = -two_poles(frequency, 10, 1e6, 1e9)
     above = loop * np.exp(-0.02j)
     below = loop * np.exp(0.02j)
-    # -180, less 5.7 degrees of the first pole at 100 kHz, turned by -1.15 or +1.15 degrees
-    assert loopgain.phase_at(frequency, above, 1e5) == pytest.approx(-186.9, abs=0.2)
-    assert loopgain.phase_at(frequency, below, 1e5) == pytest.approx(-184.6, abs=0.2)
-    # |T| = 1 near 9.95 MHz, where the two poles cost 84.9 degrees more
+    # |T| = 1 near 9.95 MHz, where the two poles cost 84.9 degrees, turned by -1.15 or +1.15 degrees
     assert loopgain.phase_margin(frequency, above) == pytest.approx(-86.0, abs=0.3)
     assert loopgain.phase_margin(frequency, below) == pytest.approx(-83.7, abs=0.3)
+
+
+def test_margin_folds_into_one_turn():
+    frequency = np.logspace(5, 11, 400)
+    loop = two_poles(frequency, 1000, 1e5, 1e8)
+    assert loopgain.phase_margin(frequency, loop * np.exp(2j * math.pi)) == pytest.approx(51.8, abs=0.3)
+    turned = loop * np.exp(-1j * np.radians(60))
+    assert loopgain.phase_margin(frequency, turned) == pytest.approx(-8.2, abs=0.3)
 
 
 def test_gain_below_one_or_never_falling_fails():
