@@ -31,13 +31,16 @@ xpulln xn pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p
 
 * INTEGRAL PATH
 * The proportional path has a loop gain of only a few at DC, which leaves 10 to 20 mV of common-mode error
-* over codes. A second sense pair against a fixed copy of 2 Iref (one Iref doubled in the PMOS mirror) integrates that error on cint, and the trim
-* PMOS takes the diode current where the loads need it. The zero of this path sits well below the crossover.
-xholdp int xp vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
-xholdn int xn vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
-xrefsink refp iref vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
-xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*6u} l=0.6u ng={nsense} ad={nsense*2.04p} pd={nsense*12.68u} as={nsense*2.04p} ps={nsense*12.68u}   ; sized to put refp near vcm at tt, since the NMOS copy below has a lambda near 0.4 /V
-xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*12u} l=0.6u ng={nsense*2} ad={nsense*4.08p} pd={nsense*24.68u} as={nsense*4.08p} ps={nsense*24.68u}   ; L 0.6 um, so that the swing of int moves the copy little
-xtrim vcp int vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p pd=16.68u as=2.72p ps=16.68u     ; up to about 160 uA with int near vss
+* over codes. A second sense pair against a copy of the reference integrates that error on cint, and the
+* trim PMOS takes the diode current where the loads need it. The zero of this path sits well below the
+* crossover. The pair and the copy are the same long device, so the node settles where the pair's gates
+* equal the reference diode's, whatever the drain voltages. At L = 0.3 um the lambda of about 0.4 /V
+* moved the node by 10 mV.
+xholdp int xp vss vss sg13_lv_nmos w={nsense*2.37u} l=1u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
+xholdn int xn vss vss sg13_lv_nmos w={nsense*2.37u} l=1u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
+xrefsink refp iref vss vss sg13_lv_nmos w={nsense*4.74u} l=1u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
+xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*16u} l=0.6u ng={nsense*2} ad={nsense*2.72p} pd={nsense*16.68u} as={nsense*5.44p} ps={nsense*33.36u}
+xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*16u} l=0.6u ng={nsense*2} ad={nsense*2.72p} pd={nsense*16.68u} as={nsense*5.44p} ps={nsense*33.36u}
+xtrim vcp int vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p pd=16.68u as=5.44p ps=33.36u     ; up to about 300 uA with int near vss
 xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
 .ends cmfb
