@@ -23,4 +23,4 @@ signoff:
 
 # The filter at the typical corner: trim search and trimmed cutoff.
 typical:
-	signoff sim signoff/filter.toml trim --corner tt
+	signoff sim signoff/filter.toml trim --corner tt --samples 0

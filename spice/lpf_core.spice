@@ -27,8 +27,8 @@ xgm3_3 xn xp yp yn vcpy vdd vss gm_cell
 * INTEGRATING CAPACITORS
 * Top plate on the node, so the bottom plate's substrate stray sits on vss.
 * Y is smaller than X by the follower input seen through the coupling capacitor (about 0.1 pF).
-xcxp xp vss cap_cmim w=24.9u l=24.9u
-xcxn xn vss cap_cmim w=24.9u l=24.9u
-xcyp yp vss cap_cmim w=23.6u l=23.6u
-xcyn yn vss cap_cmim w=23.6u l=23.6u
+xcxp xp vss cap_cmim w=24.2u l=24.2u
+xcxn xn vss cap_cmim w=24.2u l=24.2u
+xcyp yp vss cap_cmim w=22.9u l=22.9u
+xcyn yn vss cap_cmim w=22.9u l=22.9u
 .ends lpf_core
