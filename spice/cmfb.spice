@@ -1,5 +1,5 @@
 * Current-mode common-mode feedback for one integrating node
-.subckt cmfb xp xn iref vcp vdd vss nsense=1 msense=1 nref=4 kdiode=6 wint=10u
+.subckt cmfb xp xn iref vcm vcp vdd vss nsense=1 msense=1 nref=4 kdiode=6 wint=10u
 
 * REFERENCE
 * Ring unit diode, so that its gate sits at the replica's vcm for the same current.
@@ -34,11 +34,12 @@ xpulln xn pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p
 * over codes. A second sense pair against a copy of the reference integrates that error on cint, and the
 * trim PMOS takes the diode current where the loads need it. The zero of this path sits well below the
 * crossover. The pair and the copy are the same long device, so the node settles where the pair's gates
-* equal the reference diode's, whatever the drain voltages. At L = 0.3 um the lambda of about 0.4 /V
-* moved the node by 10 mV.
+* equal vcm, whatever the drain voltages. At L = 0.3 um the lambda of about 0.4 /V moved the node by 10 mV.
+* The copy's gate is vcm itself and not the local diode, so that the node's common mode and the input
+* devices of gm1 share one reference and the mismatch of the local diode drops out of the gain.
 xholdp int xp vss vss sg13_lv_nmos w={nsense*2.37u} l=1u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
 xholdn int xn vss vss sg13_lv_nmos w={nsense*2.37u} l=1u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
-xrefsink refp iref vss vss sg13_lv_nmos w={nsense*4.74u} l=1u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
+xrefsink refp vcm vss vss sg13_lv_nmos w={nsense*4.74u} l=1u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
 xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*16u} l=0.6u ng={nsense*2} ad={nsense*2.72p} pd={nsense*16.68u} as={nsense*5.44p} ps={nsense*33.36u}
 xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*16u} l=0.6u ng={nsense*2} ad={nsense*2.72p} pd={nsense*16.68u} as={nsense*5.44p} ps={nsense*33.36u}
 xtrim vcp int vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p pd=16.68u as=5.44p ps=33.36u     ; up to about 300 uA with int near vss

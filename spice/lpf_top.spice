@@ -7,8 +7,8 @@ xcore inp inn xp xn yp yn vcpx vcpy vdd vss lpf_core
 * COMMON-MODE FEEDBACK
 * X is damped by gq and needs only a weak loop. Y carries the common-mode loop.
 * msense is set so that each node sits at vcm at tt, 27 C, code 12.
-xcmfbx xp xn irefx vcpx vdd vss cmfb nsense=1 msense=1.2 nref=5 kdiode=6 wint=27u
-xcmfby yp yn irefy vcpy vdd vss cmfb nsense=1 msense=1.7 nref=7 kdiode=9 wint=12u
+xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=1.2 nref=5 kdiode=6 wint=27u
+xcmfby yp yn irefy vcm vcpy vdd vss cmfb nsense=1 msense=1.7 nref=7 kdiode=9 wint=12u
 
 * TUNING AND BIAS
 xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss tune_dac
