@@ -25,8 +25,10 @@ severity, what was done, and the test or run that covers it. Rows marked open st
    * - 2
      - CMFB stability budget. Strong loops at both nodes put the vcp poles inside the crossover.
      - blocks
-     - X is weak (msense 0.6) because gq already damps it, Y carries the loop. The load rings use
-       L = 0.3 um, because at 0.5 um their fT of about 1 GHz put the vcp pole inside the Y loop.
+     - The load rings use L = 0.3 um, because at 0.5 um their fT of about 1 GHz put the vcp pole
+       inside the Y loop. The X loop was then made stronger than planned (msense 1.2), because a
+       stiffer X weakens the positive X to Y to X common-mode loop that the Y loop must hold. An
+       integral path in each CMFB holds the node at vcm in DC.
      - cmloop at codes 0 and 31, every corner, pm_deg and each crossover.
    * - 3
      - Trim range centred on code 16 leaves no code at the slow, hot corner.

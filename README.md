@@ -26,7 +26,7 @@ Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side
 |---|---|---|
 | gm_cell | spice/gm_cell.spice | pseudo-differential unit, inverting on each side |
 | lpf_core | spice/lpf_core.spice | gm1, gm2, gq, gm3 and the four integrating capacitors |
-| cmfb | spice/cmfb.spice | current-mode common-mode feedback with an integral path and a pull-down for a latched start |
+| cmfb | spice/cmfb.spice | current-mode common-mode feedback for one node, with an integral path referred to vcm and a pull-down for a latched start |
 | tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC, vcm replica, reference copies, vbb and the buffer bias |
 | buffer | spice/buffer.spice | AC-coupled NMOS source followers into the ADC |
 | lpf_top | spice/lpf_top.spice | the macro, with estimated wire loads between blocks |
@@ -82,6 +82,13 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 - rppd resistors make noise in .noise. A 118.5 kOhm rppd alone gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias resistors.
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. The buffer adds it as an estimate (cparasitic), and the core has its capacitors' bottom plates on vss.
 - Every figure is from the schematic with estimated wire loads. Nothing is drawn yet, so no figure is extracted.
+
+## Departures from the plan
+
+- cmfb has a vcm port beside the plan's ports. Its integral path compares the node with a copy of the reference whose gate is vcm, so that gm1 (biased from vcm by the driving stage) and gm2 (biased from Y) share one reference.
+- Each CMFB has an integral path beside the plan's proportional path, because the proportional path alone left 10 to 20 mV of common-mode error over codes.
+- The load rings are L = 0.3 um, three a side in each gm_cell, and gq is three units.
+- vbb sits 0.125 V above vcm at tt, not 0.3 V, to stay below vdd - 0.15 V at ss, 85 C and code 31.
 
 ## Design notes
 
