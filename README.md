@@ -44,7 +44,40 @@ Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, from `signoff run signoff/filter.toml` on commit cb182ed (2026-12-24). Nothing is extracted yet. Each row is trimmed at its own corner, and mismatch uses ten fixed seeds at tt.
+
+| Row | Limit | Worst | Where | Range over the run |
+|---|---|---|---|---|
+| Cutoff after trim, tt | 237.5 to 262.5 MHz | 245.6 MHz | tt | |
+| Cutoff after trim | 237.5 to 262.5 MHz | 244.9 MHz | ff_hot, 85 C | 244.9 to 248.9 MHz |
+| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 246.2 MHz | tt, sample 8 | 246.2 to 249.8 MHz |
+| Trim code found | found | found | every corner and sample | |
+| Largest step between codes | 4 % | 3.41 % | ff_hot, -40 C | 3.25 to 3.41 % (mismatch up to 3.50 %) |
+| Gain at 10 MHz | -1 to +1 dB | -0.97 dB | ff_hot, 85 C | -0.97 to +0.08 dB |
+| Gain at 10 MHz, mismatch | -1 to +1 dB | -0.68 dB | tt, sample 8 | -0.68 to +0.08 dB |
+| Passband peaking | 1 dB | 0.37 dB | ss_cold | 0.30 to 0.37 dB (mismatch up to 0.49 dB) |
+| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -36.7 dBc | ss_cold | -48.7 to -36.7 dBc |
+| Output noise, 1 to 500 MHz | 450 uV | 262 uV | ff_hot | 211 to 262 uV |
+| Power at typical | 5 mW | 4.04 mW | tt | |
+| Common-mode phase margin | 45 deg | 53.8 deg | ss_cold | 53.8 to 70.7 deg |
+| Common-mode settling | 1 us | 0.26 us | ss_cold, 85 C | 0.016 to 0.26 us |
+| High-pass corner (project row) | 1 MHz | 0.81 MHz | ff_hot, -40 C | 0.54 to 0.81 MHz |
+
+Stretch rows: the cutoff after trim is within 3 % at every corner (244.9 MHz worst), and HD3 misses -38 dBc at ss_cold (-36.7 dBc). The gain at 10 MHz has only 0.03 dB of margin at ff_hot, 85 C, where the follower and the core's output conductance lose the most.
+
+The trim codes, the untrimmed spread and the drift with the 27 C code frozen, from the same run:
+
+| Corner | Code | fc at code 12 | fc at codes 0 and 31 | Drift with the 27 C code |
+|---|---|---|---|---|
+| tt, 27 C | 11 | 250.2 MHz | 185.6 / 323.5 MHz | |
+| tt, -40 C | 12 | 248.9 MHz | 183.8 / 325.7 MHz | -0.6 % |
+| tt, 85 C | 14 | 240.5 MHz | 179.6 / 306.8 MHz | -3.8 % |
+| ss_cold, -40 C | 19 | 220.2 MHz | 163.8 / 285.4 MHz | +0.04 % |
+| ss_cold, 85 C | 24 | 212.6 MHz | 160.3 / 262.7 MHz | -4.7 % |
+| ff_hot, -40 C | 6 | 282.2 MHz | 208.1 / 369.7 MHz | -0.4 % |
+| ff_hot, 85 C | 7 | 270.5 MHz | 202.5 / 345.9 MHz | -3.8 % |
+
+The untrimmed spread at code 12 is -15 % / +13 % around 250 MHz. The range left above the slow, hot corner is 5 % (262.7 MHz at code 31), which extracted node capacitance will use up in part.
 
 ## Tools
 
