@@ -5,8 +5,8 @@
 xcore inp inn xp xn yp yn vcpx vcpy vdd vss lpf_core
 
 * COMMON-MODE FEEDBACK
-* X is damped by gq and needs only a weak loop. Y carries the common-mode loop.
-* msense is set so that each node sits at vcm at tt, 27 C, code 12.
+* msense sets each loop's proportional gain. X is stiffer than planned, because a stiff X weakens the
+* positive X to Y to X common-mode loop that Y must hold. nref puts each integrator mid-range at tt.
 xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=1.2 nref=5 kdiode=6 wint=27u
 xcmfby yp yn irefy vcm vcpy vdd vss cmfb nsense=1 msense=1.7 nref=7 kdiode=9 wint=12u
 
@@ -17,7 +17,7 @@ xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss tune_d
 xbuffer yp yn vbb ibuf outp outn vdd vss buffer
 
 * WIRE LOADS
-* Estimates for the routes between blocks, 0.1 fF/um of Metal2 to Metal4 over the planned lengths.
+* Estimates before layout, about 0.1 fF/um of Metal2 to Metal4 over routes of 60 to 200 um.
 xwxp xp vss cparasitic c=6f
 xwxn xn vss cparasitic c=6f
 xwyp yp vss cparasitic c=10f

@@ -112,7 +112,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 
 - The Y loop stabilises the positive common-mode loop through X (gm3 and gm2 both invert the common mode), so its loop gain is negative at low frequency and cmloop prints a sign of -1 for it. The margin is the distance of T from -1 at the crossover, folded into one turn. The start-up bench shows that the closed loop settles.
 - cmloop prints no separate vcp pole. The Y loop's phase does not follow a simple pole pattern, so the margin and crossover stand for it.
-- rppd resistors make noise in .noise. A 118.5 kOhm rppd alone gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias resistors.
+- rppd resistors make noise in .noise. In a .noise run of one 118.5 kOhm rppd alone at tt, done by hand, it gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias resistors.
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. The buffer adds it as an estimate (cparasitic), and the core has its capacitors' bottom plates on vss.
 - Every figure is from the schematic with estimated wire loads. Nothing is drawn yet, so no figure is extracted.
 
