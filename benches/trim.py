@@ -128,6 +128,16 @@ def drift(fc_here, fc_room):
 
 # SIMULATION
 
+def header_temp(text):
+    found = re.findall(r"(?im)^[ \t]*\.temp[ \t]+(\S+)", text)
+    if len(found) != 1:
+        raise MeasurementError(f"the header sets {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"the header's temperature {found[0]!r} is not a number") from None
+
+
 def header_at(text, temp):
     changed, count = re.subn(r"(?im)^[ \t]*\.temp\b.*$", f".temp {temp}", text)
     if not count:
@@ -230,12 +240,16 @@ def run(top_files):
         raise MeasurementError(f"{missing.args[0]} is not set") from None
     folder.mkdir(parents=True, exist_ok=True)
     cells = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())
-    room_header = folder / "header_27c.spice"
-    room_header.write_text(header_at(header.read_text(), ROOM_TEMP))
-
     includes = [netlist, *top_files, ROOT / "benches" / "fixture.spice"]
     here = evaluate("sweep", sweep("sweep", header, includes, folder))
-    room = evaluate("sweep_27c", sweep("sweep_27c", room_header, includes, folder))
+
+    # At 27 C the second sweep would repeat the first.
+    if header_temp(header.read_text()) == ROOM_TEMP:
+        room = here
+    else:
+        room_header = folder / "header_27c.spice"
+        room_header.write_text(header_at(header.read_text(), ROOM_TEMP))
+        room = evaluate("sweep_27c", sweep("sweep_27c", room_header, includes, folder))
     fcs, _, search = here
     room_fcs, _, room_search = room
 

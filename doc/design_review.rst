@@ -71,7 +71,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
    * - 10
      - High-pass corner within 1 % of its 1 MHz limit at fast passives and -40 C.
      - margin
-     - 1.95 pF with 120 kOhm, 0.65 MHz at tt and 0.81 MHz at bcs, -40 C in the buffer's own bench.
+     - 1.95 pF with 120 kOhm, 0.65 MHz at tt and 0.81 MHz at ff_hot, -40 C in the sign-off run on cb182ed.
      - ac prints hp_corner_mhz, held by the project's row hp_corner (see the second review, case 5).
 
 .. list-table:: Second review

@@ -232,14 +232,14 @@ def spice_folder(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
-def run_trim(folder, top):
+def run_trim(folder, top, temp=27):
     environment = spice_folder(folder)
     (folder / "header.spice").write_text(
         f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_typ\n.lib {MODELS}/cornerCAP.lib cap_typ\n"
-        ".option seed=1\n.temp 27\n.param vdd=1.2\n")
+        f".option seed=1\n.temp {temp}\n.param vdd=1.2\n")
     (folder / "cells.spice").write_text("")
     environment.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
-                       SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
+                       SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=str(temp), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt")
     return subprocess.run([sys.executable, "benches/trim.py", "--top", str(top)], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=300)
 
@@ -272,6 +272,31 @@ def test_trim_on_the_stand_in(toy_figures):
     assert toy_figures["max_step_pct"] == pytest.approx(2.0, abs=0.02)
     assert toy_figures["code_27c"] == 11
     assert toy_figures["drift_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_trim_at_27c_sweeps_once(toy_figures, tmp_path):
+    done = run_trim(tmp_path, TOY.relative_to(ROOT))
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "sweep").exists()
+    assert not (tmp_path / "sweep_27c").exists()
+
+
+def test_trim_drift_at_85c(tmp_path):
+    # The stand-in's gm rises 5.8 % from 27 to 85 C, so its cutoff does too, and the search moves down a code.
+    done = run_trim(tmp_path, TOY.relative_to(ROOT), temp=85)
+    assert done.returncode == 0, done.stderr
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert (tmp_path / "sweep_27c").exists()
+    assert figures["code_27c"] == 11
+    assert figures["code"] == 8
+    assert figures["drift_pct"] == pytest.approx(5.8, abs=0.05)
+    assert figures["fc_code0_mhz"] == pytest.approx(1.058 * minus_3db(200e6) / 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n", ".temp 27\n.temp 85\n", ".temp hot\n"])
+def test_header_temperature_garbled(text):
+    with pytest.raises(trim.MeasurementError):
+        trim.header_temp(text)
 
 
 @pytest.mark.parametrize("case", ["missing", "beyond the sweep", "broken", "error in the log"])

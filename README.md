@@ -90,7 +90,7 @@ make typical     # the filter at the typical corner: the trim search and the tri
 make test        # unit tests of the measurements, then signoff run on every configuration (what CI runs)
 ```
 
-`.ci/run` installs the Python packages and calls `make test`. A whole `signoff run` takes about 10 minutes on 8 cores.
+`.ci/run` installs the Python packages and calls `make test`. A whole `signoff run` took 11 to 12 minutes on 8 cores in the runs on cb182ed.
 
 ## Benches
 
