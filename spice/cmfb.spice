@@ -4,13 +4,13 @@
 * REFERENCE
 * Ring unit diode, so that its gate sits at the replica's vcm for the same current.
 * Ring counts go in as fingers (ng), so that each finger has the ring's width and narrow-width effect.
-xref iref iref vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
-xsink vcp iref vss vss sg13_lv_nmos w={nref*2.37u} l=0.3u ng={nref} ad={nref*0.1444p} pd={nref*2.37u} as={nref*1.795p} ps={nref*9.01u}
+xref iref iref vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u
+xsink vcp iref vss vss sg13_lv_nmos w={nref*1.52u} l=0.3u ng={nref*4} ad={nref*0.2508p} pd={nref*2.08u} as={nref*0.5168p} ps={nref*5.76u}
 
 * SENSE PAIR
 * Ring units matched to the input devices. The joined drains cancel the differential signal.
-xsensep sense xp vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
-xsensen sense xn vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
+xsensep sense xp vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
+xsensen sense xn vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
 
 * SENSE MIRROR
 * Short PMOS keeps the pole at the joined drains well above the loop.
@@ -19,15 +19,15 @@ xsmirror vcp sense vdd vdd sg13_lv_pmos w={msense*nsense*6u} l=0.15u ad={msense*
 
 * LOAD DIODE
 * Same ring as the loads, carrying nref Iref - msense Isense - Itrim. A rise of the common mode lowers it.
-xvcp vcp vcp vdd vdd sg13_lv_pmos w={kdiode*2.37u} l=0.3u ng={kdiode} ad={kdiode*0.1444p} pd={kdiode*2.37u} as={kdiode*1.795p} ps={kdiode*9.01u}
+xvcp vcp vcp vdd vdd sg13_lv_pmos w={kdiode*1.52u} l=0.3u ng={kdiode*4} ad={kdiode*0.2508p} pd={kdiode*2.08u} as={kdiode*0.5168p} ps={kdiode*5.76u}
 
 * PULL-DOWN
 * A node stuck high (loads off, the next stage's input off) has no other way down. The comparator
 * node stays near vss until a quarter of the sense current exceeds Iref, twice its value in operation.
 xpmirror pull sense vdd vdd sg13_lv_pmos w={nsense*1.5u} l=0.15u ad={nsense*0.51p} pd={nsense*3.68u} as={nsense*0.51p} ps={nsense*3.68u}
-xpsink pull iref vss vss sg13_lv_nmos w={nsense*2.37u} l=0.3u ng={nsense} ad={nsense*0.1444p} pd={nsense*2.37u} as={nsense*1.795p} ps={nsense*9.01u}
-xpullp xp pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
-xpulln xn pull vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u
+xpsink pull iref vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
+xpullp xp pull vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u
+xpulln xn pull vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u
 
 * INTEGRAL PATH
 * The proportional path has a loop gain of only a few at DC, which leaves 10 to 20 mV of common-mode error

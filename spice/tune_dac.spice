@@ -144,7 +144,7 @@ xvcm1 vcm mirror vdd tune_dac_pmos
 xvcm2 vcm mirror vdd tune_dac_pmos
 xvcm3 vcm mirror vdd tune_dac_pmos
 xvcm4 vcm mirror vdd tune_dac_pmos
-xreplica vcm vcm vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u ; exactly one ring unit, the transconductor's input device
+xreplica vcm vcm vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; exactly one ring unit, the transconductor's input device
 
 * irefx and irefy
 xirefx1 irefx mirror vdd tune_dac_pmos
@@ -164,7 +164,7 @@ xvbb2 vbb mirror vdd tune_dac_pmos
 xvbb3 vbb mirror vdd tune_dac_pmos
 xvbb4 vbb mirror vdd tune_dac_pmos
 xshift vbb shift vss rppd w=1u l=9.6u ; 2.5 kOhm, 0.125 V at 50 uA. More would take vbb past vdd - 0.15 V at ss, 85 C and code 31
-xreplica_vbb shift shift vss vss sg13_lv_nmos w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u ; same ring unit as the vcm replica
+xreplica_vbb shift shift vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; same ring unit as the vcm replica
 
 * ibuf, 12 cells and 1 to 4
 xcascode_copy copy_mirror ibias copy vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 2.5 uA a finger, as in the reference
