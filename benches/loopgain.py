@@ -61,6 +61,14 @@ def phase_margin(frequency, gain):
     return 180 - (180 - margin) % 360
 
 
+def least_distance(gain):
+    """The smallest |1 + T| over the sweep, the distance of the Nyquist curve from -1."""
+    distance = np.abs(1 + np.asarray(gain))
+    if distance.size == 0 or not np.all(np.isfinite(distance)):
+        raise ValueError("the loop gain is empty or not finite")
+    return float(distance.min())
+
+
 def loop(folder, name):
     frequency, v1, i1 = read_run(Path(folder) / f"{name}_v.txt")
     other, v2, i2 = read_run(Path(folder) / f"{name}_i.txt")
@@ -74,7 +82,10 @@ def main(folder):
         frequency, gain = loop(folder, name)
         print(f"{name}_lf_sign = {1 if gain[0].real > 0 else -1}")
         print(f"{name}_crossover_mhz = {crossover(frequency, gain) / 1e6:.4g}")
-        print(f"pm_deg = {phase_margin(frequency, gain):.4g}")
+        print(f"{name}_least_distance = {least_distance(gain):.4g}")
+        margin = phase_margin(frequency, gain)
+        print(f"{name}_pm_deg = {margin:.4g}")
+        print(f"pm_deg = {margin:.4g}")
 
 
 if __name__ == "__main__":

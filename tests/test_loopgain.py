@@ -94,3 +94,25 @@ def test_tian_on_a_simulated_loop(tmp_path):
     assert loop[0].real == pytest.approx(8.333, rel=1e-3)
     assert loopgain.crossover(frequency, loop) == pytest.approx(8.273 / (2 * math.pi * 0.8333e-9), rel=5e-3)
     assert loopgain.phase_margin(frequency, loop) == pytest.approx(96.9, abs=0.3)
+
+
+def test_least_distance_of_a_known_loop():
+    frequency = np.logspace(5, 11, 2000)
+    # T = -0.5 at one frequency is 0.5 from -1; a loop of two far poles never comes closer than 1
+    assert loopgain.least_distance(np.array([2.0, -0.5 + 0j, 0.1])) == pytest.approx(0.5)
+    assert loopgain.least_distance(two_poles(frequency, 1, 1e14, 1e15)) == pytest.approx(2.0, rel=1e-3)
+    # two poles 1000 apart, gain 1000: |1 + T| is smallest near the second pole, well below 1
+    close = loopgain.least_distance(two_poles(frequency, 1000, 1e5, 1e8))
+    assert 0.6 < close < 0.9
+
+
+def test_least_distance_is_the_same_whichever_end_holds_the_worst():
+    values = np.array([-0.2 + 0j, 3, 5, -0.7])
+    assert loopgain.least_distance(values) == loopgain.least_distance(values[::-1]) == pytest.approx(0.3)
+
+
+def test_least_distance_of_garbled_loops_fails():
+    with pytest.raises(ValueError):
+        loopgain.least_distance(np.array([]))
+    with pytest.raises(ValueError):
+        loopgain.least_distance(np.array([1.0, np.nan]))
