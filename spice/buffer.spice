@@ -18,15 +18,15 @@ xrbp gp vbb vss rppd w=0.5u l=233u b=0   ; 461 squares, 120 kOhm at tt, 106 to 1
 xrbn gn vbb vss rppd w=0.5u l=233u b=0
 
 * FOLLOWERS
-* L at the 0.5 um floor for the least Cgs. 50 um is the least width that keeps the output common mode
-* at 0.25 V or more with the sink saturated at ss, 1.08 V, both temperature ends. gm 4.3 mS at tt.
+* L at the 0.5 um floor for the least Cgs. gm 4.3 mS at tt.
 xfollowp vdd gp outp vss sg13_lv_nmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 xfollown vdd gn outn vss sg13_lv_nmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 
 * SINKS
-* ibuf into one 2/0.5 finger, mirrored by 21 equal fingers. The sinks carry 20 times, not 21, because
-* their Vds sits about 0.1 V below the diode's. 0.8 mA for both sides at tt.
-xdiode ibuf ibuf vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsinkp outp ibuf vss vss sg13_lv_nmos w=42u l=0.5u ng=21 ad=8.28p as=8.28p pd=52.28u ps=52.28u
-xsinkn outn ibuf vss vss sg13_lv_nmos w=42u l=0.5u ng=21 ad=8.28p as=8.28p pd=52.28u ps=52.28u
+* ibuf into one 3/0.5 finger, mirrored by 21 equal fingers. The sinks carry 20 times, not 21, because
+* their Vds sits below the diode's. 0.8 mA for both sides at tt. 3 um fingers keep Vdsat under
+* 0.2 V at ff, 85 C, below the follower's output common mode.
+xdiode ibuf ibuf vss vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xsinkp outp ibuf vss vss sg13_lv_nmos w=63u l=0.5u ng=21 ad=11.3p as=11.3p pd=71.5u ps=71.5u
+xsinkn outn ibuf vss vss sg13_lv_nmos w=63u l=0.5u ng=21 ad=11.3p as=11.3p pd=71.5u ps=71.5u
 .ends buffer

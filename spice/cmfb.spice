@@ -1,5 +1,5 @@
 * Current-mode common-mode feedback for one integrating node
-.subckt cmfb xp xn iref vcm vcp vdd vss nsense=1 msense=1 nref=4 kdiode=6 wint=10u
+.subckt cmfb xp xn iref vcm vcp vdd vss nsense=1 msense=1 nref=4 kdiode=6 wint=10u wavg=12.9u
 
 * REFERENCE
 * Ring unit diode, so that its gate sits at the replica's vcm for the same current.
@@ -7,10 +7,19 @@
 xref iref iref vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u
 xsink vcp iref vss vss sg13_lv_nmos w={nref*1.52u} l=0.3u ng={nref*4} ad={nref*0.2508p} pd={nref*2.08u} as={nref*0.5168p} ps={nref*5.76u}
 
+* COMMON-MODE AVERAGER
+* The sense and hold pairs see the node's mean through rppd and MIM, not each side. A square-law pair on
+* each side took the mean of the squares, which put a 20 MHz common mode on Y at 10 MHz and, through
+* gm2's bias, -35 dBc of HD3 at ff, -40 C. The MIM carries the loop's speed past the gates on mid.
+xravgp xp mid vss rppd w=0.5u l=384u b=0         ; 200 kOhm, 5 uS on each side of the node
+xravgn xn mid vss rppd w=0.5u l=384u b=0
+xcavgp xp mid cap_cmim w={wavg} l={wavg}         ; counted in the node's capacitance
+xcavgn xn mid cap_cmim w={wavg} l={wavg}
+
 * SENSE PAIR
-* Ring units matched to the input devices. The joined drains cancel the differential signal.
-xsensep sense xp vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
-xsensen sense xn vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
+* Ring units matched to the input devices.
+xsensep sense mid vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
+xsensen sense mid vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad={nsense*0.2508p} pd={nsense*2.08u} as={nsense*0.5168p} ps={nsense*5.76u}
 
 * SENSE MIRROR
 * Short PMOS keeps the pole at the joined drains well above the loop.
@@ -18,7 +27,9 @@ xsdiode sense sense vdd vdd sg13_lv_pmos w={nsense*6u} l=0.15u ad={nsense*2.04p}
 xsmirror vcp sense vdd vdd sg13_lv_pmos w={msense*nsense*6u} l=0.15u ad={msense*nsense*2.04p} pd={msense*nsense*12.68u} as={msense*nsense*2.04p} ps={msense*nsense*12.68u}
 
 * LOAD DIODE
-* Same ring as the loads, carrying nref Iref - msense Isense - Itrim. A rise of the common mode lowers it.
+* Same ring as the loads, carrying nref Iref - msense Isense - Itrim (plus any current drawn from vcp
+* outside the block). A rise of the common mode lowers it. nref leaves about 1.5 Iref to the trim PMOS,
+* so that the integrator keeps range both ways under mismatch at ss, -40 C.
 xvcp vcp vcp vdd vdd sg13_lv_pmos w={kdiode*1.52u} l=0.3u ng={kdiode*4} ad={kdiode*0.2508p} pd={kdiode*2.08u} as={kdiode*0.5168p} ps={kdiode*5.76u}
 
 * PULL-DOWN
@@ -34,14 +45,15 @@ xpulln xn pull vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0
 * over codes. A second sense pair against a copy of the reference integrates that error on cint, and the
 * trim PMOS takes the diode current where the loads need it. The zero of this path sits well below the
 * crossover. The pair and the copy are the same long device, so the node settles where the pair's gates
-* equal vcm, whatever the drain voltages. At L = 0.3 um the lambda of about 0.4 /V moved the node by 10 mV.
+* equal vcm. L 2 um and the wide PMOS mirror keep the drain difference between int and refp, up to
+* 0.15 V at the slow corner, to a few mV at the node.
 * The copy's gate is vcm itself and not the local diode, so that the node's common mode and the input
 * devices of gm1 share one reference and the mismatch of the local diode drops out of the gain.
-xholdp int xp vss vss sg13_lv_nmos w={nsense*2.37u} l=1u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
-xholdn int xn vss vss sg13_lv_nmos w={nsense*2.37u} l=1u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
-xrefsink refp vcm vss vss sg13_lv_nmos w={nsense*4.74u} l=1u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
-xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*16u} l=0.6u ng={nsense*2} ad={nsense*2.72p} pd={nsense*16.68u} as={nsense*5.44p} ps={nsense*33.36u}
-xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*16u} l=0.6u ng={nsense*2} ad={nsense*2.72p} pd={nsense*16.68u} as={nsense*5.44p} ps={nsense*33.36u}
+xholdp int mid vss vss sg13_lv_nmos w={nsense*2.37u} l=2u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
+xholdn int mid vss vss sg13_lv_nmos w={nsense*2.37u} l=2u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
+xrefsink refp vcm vss vss sg13_lv_nmos w={nsense*4.74u} l=2u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
+xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
+xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
 xtrim vcp int vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p pd=16.68u as=5.44p ps=33.36u     ; up to about 300 uA with int near vss
 xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
 .ends cmfb

@@ -24,11 +24,25 @@ xgm3_1 xn xp yp yn vcpy vdd vss gm_cell
 xgm3_2 xn xp yp yn vcpy vdd vss gm_cell
 xgm3_3 xn xp yp yn vcpy vdd vss gm_cell
 
+* COMMON-MODE FEEDFORWARD INTO Y
+* Two rings a side with their gates on X copy gm3's common-mode current into Y's load bias (vcpy), in
+* the ratio of Y's 24 load rings to the 16 rings of its CMFB diode. X's common mode then no longer
+* reaches Y, which opens the positive X to Y to X common-mode loop that Y's CMFB otherwise has to hold.
+xffp vcpy xp vss vss sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
+xffn vcpy xn vss vss sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
+
+* LOSS CANCELLATION AT Y
+* A weak cross-coupled pair takes back part of Y's output conductance, which centres the gain at 10 MHz.
+* Plain devices, because the smallest ring (W/L 5) would be ten times too strong. Each drain is 0.3 fF.
+xnegp yp yn vss vss sg13_lv_nmos w=0.8u l=2u ad=0.27p as=0.27p pd=2.28u ps=2.28u
+xnegn yn yp vss vss sg13_lv_nmos w=0.8u l=2u ad=0.27p as=0.27p pd=2.28u ps=2.28u
+
 * INTEGRATING CAPACITORS
-* Top plate on the node, so the bottom plate's substrate stray sits on vss.
-* Y is smaller than X by the follower input seen through the coupling capacitor (about 0.1 pF).
-xcxp xp vss cap_cmim w=24.2u l=24.2u
-xcxn xn vss cap_cmim w=24.2u l=24.2u
-xcyp yp vss cap_cmim w=22.9u l=22.9u
-xcyn yn vss cap_cmim w=22.9u l=22.9u
+* Top plate on the node, so the bottom plate's substrate stray sits on vss. The CMFB's averaging
+* capacitors (0.25 pF a side) and the devices make up the rest of each node. Y is smaller than X by
+* the follower input seen through the coupling capacitor (about 0.1 pF).
+xcxp xp vss cap_cmim w=14.45u l=14.45u
+xcxn xn vss cap_cmim w=14.45u l=14.45u
+xcyp yp vss cap_cmim w=12.1u l=12.1u
+xcyn yn vss cap_cmim w=12.1u l=12.1u
 .ends lpf_core

@@ -5,10 +5,11 @@
 xcore inp inn xp xn yp yn vcpx vcpy vdd vss lpf_core
 
 * COMMON-MODE FEEDBACK
-* msense sets each loop's proportional gain. X is stiffer than planned, because a stiff X weakens the
-* positive X to Y to X common-mode loop that Y must hold. nref puts each integrator mid-range at tt.
-xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=1.2 nref=5 kdiode=6 wint=27u
-xcmfby yp yn irefy vcm vcpy vdd vss cmfb nsense=1 msense=1.7 nref=7 kdiode=9 wint=12u
+* msense sets each loop's proportional gain and kdiode the speed of its vcp node. nref balances the diode,
+* the sense mirror and about 1.5 Iref for the trim PMOS. Y's diode current comes partly from the
+* feedforward rings in the core, so its nref is the smaller.
+xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=2.0 nref=8.5 kdiode=12 wint=27u
+xcmfby yp yn irefy vcm vcpy vdd vss cmfb nsense=1 msense=2.0 nref=5.5 kdiode=16 wint=12u
 
 * TUNING AND BIAS
 xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss tune_dac

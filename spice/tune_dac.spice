@@ -134,36 +134,34 @@ xbit4_14 dac bias code4 vss tune_dac_cell
 xbit4_15 dac bias code4 vss tune_dac_cell
 xbit4_16 dac bias code4 vss tune_dac_cell
 
-* PMOS mirror, 1 to 4
-* The DAC runs at a quarter of I to save supply current, and each output
-* takes four PMOS units.
+* PMOS mirror, 1 to 3
+* The DAC runs at a third of I to save supply current, and each output takes three PMOS units.
+* With four, the input rings ran at an overdrive where their gm no longer rose with the code at
+* ss, 85 C, and the trim range there shrank to 1.4.
 xmirror mirror mirror vdd tune_dac_pmos
 
 * vcm replica
 xvcm1 vcm mirror vdd tune_dac_pmos
 xvcm2 vcm mirror vdd tune_dac_pmos
 xvcm3 vcm mirror vdd tune_dac_pmos
-xvcm4 vcm mirror vdd tune_dac_pmos
 xreplica vcm vcm vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; exactly one ring unit, the transconductor's input device
 
 * irefx and irefy
 xirefx1 irefx mirror vdd tune_dac_pmos
 xirefx2 irefx mirror vdd tune_dac_pmos
 xirefx3 irefx mirror vdd tune_dac_pmos
-xirefx4 irefx mirror vdd tune_dac_pmos
 xirefy1 irefy mirror vdd tune_dac_pmos
 xirefy2 irefy mirror vdd tune_dac_pmos
 xirefy3 irefy mirror vdd tune_dac_pmos
-xirefy4 irefy mirror vdd tune_dac_pmos
 
-* vbb, vcm raised by I through rppd
-* The shift grows with I, about 1.9 times from tt at code 12 to ss, 85 C at code 31, so it is
-* kept small enough that the PMOS stays saturated there.
-xvbb1 vbb mirror vdd tune_dac_pmos
-xvbb2 vbb mirror vdd tune_dac_pmos
-xvbb3 vbb mirror vdd tune_dac_pmos
-xvbb4 vbb mirror vdd tune_dac_pmos
-xshift vbb shift vss rppd w=1u l=9.6u ; 2.5 kOhm, 0.125 V at 50 uA. More would take vbb past vdd - 0.15 V at ss, 85 C and code 31
+* vbb, a ring diode raised by a PTAT current through rppd
+* Taken from the untrimmed copy, not the DAC. A shift that grew with the code was smallest at ff and low
+* codes, where the follower output fell to 0.16 V, and largest at ss, 85 C and code 31, where vbb
+* passed vdd - 0.15 V.
+xvbb1 vbb copy_mirror vdd tune_dac_pmos
+xvbb2 vbb copy_mirror vdd tune_dac_pmos
+xvbb3 vbb copy_mirror vdd tune_dac_pmos
+xshift vbb shift vss rppd w=0.5u l=32u b=0 ; 16.6 kOhm, 0.25 V at 15 uA
 xreplica_vbb shift shift vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; same ring unit as the vcm replica
 
 * ibuf, 12 cells and 1 to 4

@@ -23,6 +23,6 @@ def test_cmloop_opens_the_macro_as_it_stands():
 
 
 def test_a_changed_ratio_or_a_dropped_instance_is_seen():
-    assert not same_macro(TOP.replace("msense=1.7", "msense=1.9"), CMLOOP)
+    assert not same_macro(TOP.replace("nref=5.5", "nref=6"), CMLOOP)
     assert not same_macro(TOP, CMLOOP.replace("xwvbb vbb 0 cparasitic c=15f\n", ""))
     assert not same_macro("", CMLOOP)
