@@ -24,3 +24,25 @@ signoff:
 # The filter at the typical corner: trim search and trimmed cutoff.
 typical:
 	signoff sim signoff/filter.toml trim --corner tt --samples 0
+
+# Block benches at the crossings of the ranges, outside CI. Two cases run at once, one ngspice each.
+.PHONY: crossings
+crossings:
+	@rm -rf build/crossings
+	$(PYTHON) benches/blocks/crossings.py start build/crossings
+	@cases=$$($(PYTHON) benches/blocks/crossings.py cases) || exit 1; \
+	printf '%s\n' $$cases | xargs -P 2 -I CASE sh -c \
+	  'OMP_NUM_THREADS=1 signoff sim benches/blocks/crossings.toml gm_cell cmfb tune_dac buffer trim \
+	     --corner CASE --samples 0 -j 1 --out build/crossings/CASE >build/crossings/CASE.log 2>&1; \
+	   echo $$? >build/crossings/CASE.rc; tail -n 1 build/crossings/CASE.log'
+	$(PYTHON) benches/blocks/crossings.py write build/crossings doc/crossings.md
+
+# Layouts drawn by the Magic scripts under layout/, written to build/layout: the ring test devices, the core and
+# the core with the kit's two-finger devices for comparison.
+PDK_ROOT ?= /opt/pdk
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout:
+	$(MAGIC) layout/ring_devices.tcl
+	$(MAGIC) layout/lpf_core.tcl
+	LPF_DEVICE=fingered $(MAGIC) layout/lpf_core.tcl

@@ -106,7 +106,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | cmloop | pm_deg, crossover and low-frequency sign of each CMFB loop at codes 0 and 31, by Tian's double injection at the opened vcp net (post script benches/loopgain.py) |
 | startup | settle_us after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31 |
 
-`benches/buffer.sp` and `benches/tune_dac.sp` are block benches run by hand while designing. They are not part of the sign-off.
+`make crossings` runs the block benches under `benches/blocks/` (gm_cell, cmfb, tune_dac and buffer) and the trim bench at the crossings of the supply, temperature and passive ranges, outside the sign-off, and writes their figures to `doc/crossings.md`.
 
 ## Notes on the measurements
 
