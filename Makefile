@@ -1,15 +1,21 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff typical
+.PHONY: test unit layout-rules signoff typical
 
-# Unit tests of the project's own measurements, then sign-off on every configuration.
-test: unit signoff
+# Unit tests of the project's own measurements, the layouts and our own rule check on the core, then
+# sign-off on every configuration.
+test: unit layout layout-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# LU.b and the wide-line spaces on the drawn core. signoff takes no figure from a command that reads
+# no netlist, so this check stands in for the core's rule rows (see signoff/pending).
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/layout/lpf_core.gds --top lpf_core --check
+
+signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \

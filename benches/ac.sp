@@ -12,6 +12,11 @@ vsup vdd 0 {vdd}
 .include search.spice
 
 .control
+* OUTPUT COMMON MODE
+op
+let out_cm_v = (v(outp)+v(outn))/2
+print out_cm_v
+
 ac dec 200 100k 2g
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 

@@ -3,13 +3,13 @@ Integrating-node capacitance of lpf_core at 250 MHz
 .include ../spice/lpf_core.spice
 
 * BIAS
-* Operating values of the filter at tt and code 11, from a transient of lpf_top in its fixture
-* (vcm 0.592 V, vcpx 0.530 V, vcpy 0.533 V). Every node is held at vcm by its own source, so no
-* loop acts and each node's admittance is its own: C = Im(I) / (2 pi f) with the other three
-* nodes at AC ground.
-.param vcm=0.59
-.param vcpx=0.53
-.param vcpy=0.53
+* Operating values of the filter at tt and code 7, from a transient of lpf_top in its fixture
+* (vcm 0.539 V, X 0.544 V, Y 0.543 V, vcpx 0.638 V, vcpy 0.629 V). Every node is held at vcm by
+* its own source, so no loop acts and each node's admittance is its own. C = Im(I) / (2 pi f),
+* with the other three nodes at AC ground.
+.param vcm=0.54
+.param vcpx=0.64
+.param vcpy=0.63
 
 vsup vdd 0 {vdd}
 vinp inp 0 {vcm}

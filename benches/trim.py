@@ -231,6 +231,27 @@ def report(label, fcs, comparisons, search):
     return lines
 
 
+def subcircuits(text):
+    return set(name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text))
+
+
+def files_to_add(netlist_text, top_files):
+    """The top files that define a cell the netlist lacks. A drawn block comes extracted in the netlist,
+    and its schematic must then stay out, since ngspice keeps the first definition and only warns."""
+    have = subcircuits(netlist_text)
+    added = []
+    for path in top_files:
+        defined = subcircuits(Path(path).read_text())
+        if not defined:
+            raise MeasurementError(f"{path} defines no subcircuit")
+        if defined <= have:
+            continue
+        if defined & have:
+            raise MeasurementError(f"{path} defines {', '.join(sorted(defined & have))} again beside new cells")
+        added.append(path)
+    return added
+
+
 def run(top_files):
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
@@ -240,7 +261,7 @@ def run(top_files):
         raise MeasurementError(f"{missing.args[0]} is not set") from None
     folder.mkdir(parents=True, exist_ok=True)
     cells = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())
-    includes = [netlist, *top_files, ROOT / "benches" / "fixture.spice"]
+    includes = [netlist, *files_to_add(netlist.read_text(), top_files), ROOT / "benches" / "fixture.spice"]
     here = evaluate("sweep", sweep("sweep", header, includes, folder))
 
     # At 27 C the second sweep would repeat the first.

@@ -4,23 +4,26 @@ source [file join [file dirname [info script]] ring.tcl]
 random seed 1
 
 # SIZES
-# Units per transconductor side, the integrating capacitors (um, square),
-# the PMOS loads of each unit side and the device style. LPF_DEVICE=fingered
-# swaps every ring for the kit's two-finger device of the same W and L.
-array set units {gm1 4 gm2 3 gq 3 gm3 3}
-set cap_x 24.2
-set cap_y 22.9
-set loads 3
+# Units per transconductor side (ff is the feedforward from X into vcpy),
+# the integrating capacitors (um, square), the PMOS loads of each unit side
+# and the device style. LPF_DEVICE=fingered swaps every ring for the kit's
+# two-finger device of the same W and L.
+array set units {gm1 4 gm2 3 gq 3 gm3 3 ff 2}
+set cap_x 11.9
+set cap_y 10.4
+set loads 4
 set style ring
 if {[info exists ::env(LPF_DEVICE)]} {set style $::env(LPF_DEVICE)}
 
 set pitch 2.4                   ;# device columns
+set centre 3.9                  ;# |x| of the innermost columns, clear of the cross-coupled pair
+set pair 1.19                   ;# |x| of each cross-coupled device's centre
 set row_pitch 2.6               ;# PMOS load rows
 set nmos_above 3.6              ;# NMOS row above the last load row, clear of the NWell
 set gap 2.0                     ;# half the space between the capacitors of a pair
-set x_trunk 14.6                ;# |x| of the X node's trunk
-set y_trunk 28.8                ;# |x| of the Y node's trunk, outside the X capacitors
-set vss_trunk 31.2
+set x_trunk 9.9                 ;# |x| of the X node's trunk
+set y_trunk 19.5                ;# |x| of the Y node's trunk, outside the X capacitors
+set vss_trunk 21.9
 set out build/layout
 file mkdir $out
 
@@ -46,7 +49,7 @@ proc stack_to_top {x y} {
 # Interleave the transconductors along a half row, then swap pairs while
 # that brings each one's centroid nearer the half row's centre without
 # putting two units of one kind side by side.
-set kinds {gm1 gm2 gq gm3}
+set kinds {gm1 gm2 gq gm3 ff}
 set columns 0
 foreach kind $kinds {incr columns $units($kind)}
 set order {}
@@ -126,16 +129,19 @@ set row_y {}
 for {set row 0} {$row < $loads} {incr row} {lappend row_y [expr {$row * $row_pitch}]}
 lappend row_y [expr {($loads - 1) * $row_pitch + $nmos_above}]
 set y_n [lindex $row_y end]
-set row_end [expr {$pitch / 2 + $columns * $pitch + 0.9}]
-proc slot_x {side slot} {global pitch; expr {$side * ($pitch / 2 + $slot * $pitch)}}
+set y_top_p [lindex $row_y end-1]
+set row_end [expr {$centre + $columns * $pitch + 0.9}]
+proc slot_x {side slot} {global pitch centre; expr {$side * ($centre + $slot * $pitch)}}
 
 # ROWS
-# Each column is one unit side: its three PMOS loads and its NMOS share one
-# drain net, so a Metal4 line up the column joins the four drains and only
-# the NMOS row has node tracks. Gates go up on Metal2 to Metal3 tracks at
-# these offsets above a row's centre. The column lines are on Metal4, and
-# the node tracks lie 1.2 um apart with xp and xn furthest apart, to keep
-# the nodes' coupling low.
+# Each column is one unit side: its PMOS loads and its NMOS share one drain
+# net, so a Metal4 line up the column joins the drains and only the NMOS
+# row has node tracks. A feedforward column has dummy loads, and its Metal4
+# line runs down instead to the vcpy track of the top load row. The load
+# rows also end in dummies beside the cross-coupled pair. Gates go up on
+# Metal2 to Metal3 tracks at these offsets above a row's centre. The node
+# tracks lie 1.2 um apart with xp and xn furthest apart, to keep the nodes'
+# coupling low.
 array set offset {vcpx 0.9 vcpy 1.5 in 0.6 xs 1.5 ys 2.7 xo 3.9}
 set y_first [lindex $row_y 0]
 foreach y $row_y {
@@ -143,14 +149,15 @@ foreach y $row_y {
     set cell [expr {$nmos ? "${style}_nmos" : "${style}_pmos"}]
     foreach side {-1 1} {
         set mirror [expr {$side > 0}]
-        for {set slot 0} {$slot <= $columns} {incr slot} {
+        for {set slot [expr {$nmos ? 0 : -1}]} {$slot <= $columns} {incr slot} {
             set x [slot_x $side $slot]
             set xg [expr {$x + $side * 0.41}]
             set yg [expr {$y + 0.41}]
+            set kind [lindex $order $slot]
             place $cell $x $y $mirror
 
-            # Dummy at the row end: every terminal on the rail
-            if {$slot == $columns} {
+            # Dummy at either row end or under a feedforward ring: every terminal on the rail
+            if {$slot < 0 || $slot == $columns || (!$nmos && $kind eq "ff")} {
                 stub $x [expr {$y - 1.15}] [expr {$y + 0.15}]
                 stub $xg [expr {$y - 1.15}] [expr {$yg + 0.15}]
                 via via1 $x [expr {$y - 1.0}]
@@ -164,8 +171,12 @@ foreach y $row_y {
             rect m3 [expr {$x - 0.1}] [expr {$y - 0.62}] [expr {$x + 0.1}] [expr {$y + 0.15}]
             via via3 $x $y
 
-            set kind [lindex $order $slot]
-            if {$nmos} {
+            if {$nmos && $kind eq "ff"} {
+                set gate xs
+                set yt [expr {$y_top_p + $offset(vcpy)}]
+                trunk $x [expr {$yt - 0.15}] [expr {$y + 0.15}]
+                via via3 $x $yt
+            } elseif {$nmos} {
                 set gate [dict get {gm1 in gm2 ys gq xs gm3 xo} $kind]
                 set drain [expr {$kind eq "gm3" ? "ys" : "xs"}]
                 set yt [expr {$y + $offset($drain)}]
@@ -206,11 +217,12 @@ foreach y $row_y {
 }
 
 # NMOS TRACKS
-# Each track runs from its outermost via to the centre. Own X and other X
-# change places at the centre, xp on a Metal4 bridge over xn's Metal3 jog.
+# The input and Y tracks span their own vias. Both X tracks run on to the
+# centre, where own X and other X change places, xp on a Metal4 bridge over
+# xn's Metal3 jog.
 foreach side {-1 1} {
     lappend used($side,xs) [expr {$side * $x_trunk}]
-    lappend used($side,ys) [expr {$side * $y_trunk}]
+    lappend used($side,ys) [expr {$side * $y_trunk}] [expr {$side * 2 * $pair}]
     lappend used($side,in) [expr {$side * ($row_end + 0.45)}]
 }
 set inner_end(-1,xs) -0.55
@@ -218,8 +230,10 @@ set inner_end(1,xs) 0.1
 set inner_end(-1,xo) 0.3
 set inner_end(1,xo) 0.55
 foreach side {-1 1} {
-    set inner_end($side,ys) [expr {$side * 0.9}]
-    set inner_end($side,in) [expr {$side * 0.9}]
+    foreach net {in ys} {
+        set inner_end($side,$net) [expr {$side > 0 ? [tcl::mathfunc::min {*}$used($side,$net)] - 0.15
+                                                    : [tcl::mathfunc::max {*}$used($side,$net)] + 0.15}]
+    }
     foreach net {in xo xs ys} {
         set outer [expr {$side > 0 ? [tcl::mathfunc::max {*}$used($side,$net)] + 0.15
                                      : [tcl::mathfunc::min {*}$used($side,$net)] - 0.15}]
@@ -236,8 +250,36 @@ rect m4 -0.8 [expr {$y_mid - 0.1}] 0.8 [expr {$y_mid + 0.1}]
 rect m4 0.6 [expr {min($y_mid, $y_xo) - 0.15}] 0.8 [expr {max($y_mid, $y_xo) + 0.15}]
 via via3 0.7 $y_xo
 
+# CROSS-COUPLED PAIR
+# xnegp and its mirror image xnegn share one source diffusion on the centre
+# line. Each gate crosses to the other side's drain on Metal3 below the X
+# tracks, yn's crossing 0.45 um above yp's.
+box values 0 0 0 0
+magic::gencell sg13g2::sg13_lv_nmos negative w 0.65 l 2 nf 1 guard 0 \
+    viasrc 0 viadrn 0 viagate 0 botc 0 topc 1
+set device [instance list celldef negative]
+select cell negative
+delete
+place $device -$pair $y_n 0
+place $device $pair $y_n 1
+rect m1 -0.13 [expr {$y_n - 0.85}] 0.13 [expr {$y_n - 0.2}]
+set y_ys [expr {$y_n + $offset(ys)}]
+foreach side {-1 1} cross {1.0 0.55} {
+    set x_gate [expr {$side * $pair}]
+    set x_drain [expr {2 * $side * $pair}]
+    set y_cross [expr {$y_n + $cross}]
+    rect m1 [expr {$x_gate - 0.15}] [expr {$y_n + 0.375}] [expr {$x_gate + 0.15}] [expr {$y_n + 0.675}]
+    via via1 $x_gate [expr {$y_n + 0.525}]
+    stub $x_gate [expr {$y_n + 0.3}] [expr {$y_n + 1.15}]
+    via via1 $x_drain [expr {$y_n - 0.095}]
+    stub $x_drain [expr {$y_n - 0.25}] [expr {$y_ys + 0.15}]
+    via via2 $x_drain $y_ys
+    via via2 $x_gate $y_cross
+    via via2 [expr {-$x_drain}] $y_cross
+    track $y_cross [expr {$x_gate + $side * 0.15}] [expr {-$x_drain - $side * 0.15}]
+}
+
 # WELL AND SUPPLY BARS
-set y_top_p [lindex $row_y end-1]
 rect nwell [expr {-$row_end - 0.4}] -1.8 [expr {$row_end + 0.4}] [expr {$y_top_p + 1.3}]
 rect m1 [expr {-$row_end - 1.3}] -1.5 [expr {-$row_end - 0.7}] [expr {$y_top_p - 0.8}]
 trunk [expr {-$row_end - 1.9}] [expr {$offset(vcpx) - 0.15}] [expr {$y_top_p + $offset(vcpx) + 0.15}]

@@ -25,9 +25,12 @@ def main(argv):
     view.load_layout(layout, True)
     view.load_layer_props(KIT)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+
+    # The view's own box follows its window, so the frame is taken from the top cell
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
     height = max(1, round(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(image, width, height)
     print(f"wrote {image}, {width} x {height} px")
 

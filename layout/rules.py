@@ -153,10 +153,27 @@ def measure(layout, top):
     return figures, notes
 
 
+LUB_MAX_UM = 20.0
+
+
+def broken(figures):
+    """The figures that break a rule, as readable lines."""
+    found = []
+    if figures["lub_max_um"] > LUB_MAX_UM:
+        found.append(f"LU.b: {figures['lub_max_um']:.3f} um from a substrate tie, limit {LUB_MAX_UM:g} um")
+    for name in METALS:
+        if figures[f"space_margin_{name}_um"] < 0:
+            found.append(f"{name}: a wide line is {-figures[f'space_margin_{name}_um']:.3f} um short of its space")
+    if figures["wide_space_violations"] > 0:
+        found.append(f"{figures['wide_space_violations']} wide-line spaces below the rule")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="LU.b and wide-line space figures of a flattened GDS")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell (default: the only top cell)")
+    parser.add_argument("--check", action="store_true", help="exit 1 when a figure breaks its rule")
     arguments = parser.parse_args()
 
     try:
@@ -170,6 +187,11 @@ def main():
         print(f"rules: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    if arguments.check:
+        for line in broken(figures):
+            print(f"rules: {line}", file=sys.stderr)
+        if broken(figures):
+            return 1
     return 0
 
 

@@ -54,6 +54,6 @@ xholdn int mid vss vss sg13_lv_nmos w={nsense*2.37u} l=2u ng={nsense} ad={nsense
 xrefsink refp vcm vss vss sg13_lv_nmos w={nsense*4.74u} l=2u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
 xrefdiode refp refp vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
 xrefmirror int refp vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
-xtrim vcp int vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p pd=16.68u as=5.44p ps=33.36u     ; up to about 300 uA with int near vss
+xtrim vcp int vdd vdd sg13_lv_pmos w=48u l=1.2u ng=6 ad=8.16p pd=50.04u as=10.88p ps=52u   ; a copy of the reference diode, so that int sits near refp
 xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
 .ends cmfb

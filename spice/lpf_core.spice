@@ -34,15 +34,15 @@ xffn vcpy xn vss vss sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0
 * LOSS CANCELLATION AT Y
 * A weak cross-coupled pair takes back part of Y's output conductance, which centres the gain at 10 MHz.
 * Plain devices, because the smallest ring (W/L 5) would be ten times too strong. Each drain is 0.3 fF.
-xnegp yp yn vss vss sg13_lv_nmos w=0.8u l=2u ad=0.27p as=0.27p pd=2.28u ps=2.28u
-xnegn yn yp vss vss sg13_lv_nmos w=0.8u l=2u ad=0.27p as=0.27p pd=2.28u ps=2.28u
+xnegp yp yn vss vss sg13_lv_nmos w=0.65u l=2u ad=0.22p as=0.22p pd=1.98u ps=1.98u
+xnegn yn yp vss vss sg13_lv_nmos w=0.65u l=2u ad=0.22p as=0.22p pd=1.98u ps=1.98u
 
 * INTEGRATING CAPACITORS
 * Top plate on the node, so the bottom plate's substrate stray sits on vss. The CMFB's averaging
 * capacitors (0.25 pF a side) and the devices make up the rest of each node. Y is smaller than X by
 * the follower input seen through the coupling capacitor (about 0.1 pF).
-xcxp xp vss cap_cmim w=14.45u l=14.45u
-xcxn xn vss cap_cmim w=14.45u l=14.45u
-xcyp yp vss cap_cmim w=12.1u l=12.1u
-xcyn yn vss cap_cmim w=12.1u l=12.1u
+xcxp xp vss cap_cmim w=11.9u l=11.9u
+xcxn xn vss cap_cmim w=11.9u l=11.9u
+xcyp yp vss cap_cmim w=10.4u l=10.4u
+xcyn yn vss cap_cmim w=10.4u l=10.4u
 .ends lpf_core

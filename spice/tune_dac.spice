@@ -141,10 +141,21 @@ xbit4_16 dac bias code4 vss tune_dac_cell
 xmirror mirror mirror vdd tune_dac_pmos
 
 * vcm replica
+* Four ring units at four times the unit current, because the replica's threshold sets the current
+* of every input ring at once. A single ring spread the untrimmed cutoff by 2 % (sigma) at ss, 85 C.
 xvcm1 vcm mirror vdd tune_dac_pmos
 xvcm2 vcm mirror vdd tune_dac_pmos
 xvcm3 vcm mirror vdd tune_dac_pmos
-xreplica vcm vcm vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; exactly one ring unit, the transconductor's input device
+xvcm4 vcm mirror vdd tune_dac_pmos
+xvcm5 vcm mirror vdd tune_dac_pmos
+xvcm6 vcm mirror vdd tune_dac_pmos
+xvcm7 vcm mirror vdd tune_dac_pmos
+xvcm8 vcm mirror vdd tune_dac_pmos
+xvcm9 vcm mirror vdd tune_dac_pmos
+xvcm10 vcm mirror vdd tune_dac_pmos
+xvcm11 vcm mirror vdd tune_dac_pmos
+xvcm12 vcm mirror vdd tune_dac_pmos
+xreplica vcm vcm vss vss sg13_lv_nmos w=6.08u l=0.3u ng=16 ad=1.0032p pd=8.32u as=2.0672p ps=23.04u ; four ring units, each the transconductor's input device
 
 * irefx and irefy
 xirefx1 irefx mirror vdd tune_dac_pmos

@@ -194,3 +194,23 @@ def test_no_tie_fails(tmp_path):
     result = run(case.write(tmp_path / "case.gds"))
     assert result.returncode != 0
     assert "no contacted substrate tie" in result.stderr
+
+
+# CHECK MODE
+
+@pytest.mark.parametrize("distance, code", [(19.0, 0), (21.0, 1)])
+def test_check_fails_a_far_tie(tmp_path, distance, code):
+    result = run(rule_layouts.tie_at(distance).write(tmp_path / "case.gds"), "--check")
+    assert result.returncode == code, result.stderr
+    assert ("LU.b" in result.stderr) == bool(code)
+
+
+@pytest.mark.parametrize("offset, code", [(-0.01, 1), (0.01, 0)])
+def test_check_fails_a_narrow_gap(tmp_path, offset, code):
+    case = rule_layouts.gap_case("Metal2", 1.0, 5.0, 0.24 + offset, 0.2)
+    result = run(case.write(tmp_path / "case.gds"), "--check")
+    assert result.returncode == code, result.stderr
+
+
+def test_check_fails_a_missing_gds(tmp_path):
+    assert run(tmp_path / "absent.gds", "--check").returncode != 0

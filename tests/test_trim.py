@@ -346,3 +346,24 @@ def test_search_deck_agrees_with_trim(tmp_path, toy_figures):
 def test_search_deck_on_scaled_gm(tmp_path, base_fc, code, found):
     printed = run_search(tmp_path, base_fc)
     assert (printed["trim_code"], printed["trim_found"]) == (code, found)
+
+
+def test_a_drawn_block_in_the_netlist_keeps_its_schematic_out(tmp_path):
+    core = tmp_path / "core.spice"
+    top = tmp_path / "top.spice"
+    core.write_text(".subckt lpf_core a b\nr1 a b 1k\n.ends lpf_core\n")
+    top.write_text(".subckt lpf_top a b\nx1 a b lpf_core\n.ends lpf_top\n")
+    extracted = ".subckt LPF_CORE a b\nr1 a b 1.1k\n.ends\n.subckt cmfb c\n.ends\n"
+    assert trim.files_to_add(extracted, [core, top]) == [top]
+    assert trim.files_to_add(".subckt cmfb c\n.ends\n", [core, top]) == [core, top]
+
+
+def test_a_file_that_redefines_part_of_the_netlist_fails(tmp_path):
+    both = tmp_path / "both.spice"
+    both.write_text(".subckt lpf_core a b\n.ends\n.subckt lpf_top a b\n.ends\n")
+    with pytest.raises(trim.MeasurementError):
+        trim.files_to_add(".subckt lpf_core a b\n.ends\n", [both])
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(trim.MeasurementError):
+        trim.files_to_add("", [empty])

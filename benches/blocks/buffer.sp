@@ -1,4 +1,4 @@
-buffer block bench, gain at 10 MHz, high-pass corner and output common mode at codes 0 and 31
+buffer block bench, gain at 10 MHz, high-pass corner, output common mode and sink headroom at codes 0 and 31
 .include ../../spice/buffer.spice
 .include ../../spice/cmfb.spice
 .include ../../spice/tune_dac.spice
@@ -30,7 +30,8 @@ foreach code 0 31
   reset
   op
   let out_cm_v = (v(outp) + v(outn)) / 2
-  print out_cm_v
+  let sink_headroom_v = v(outp) - @n.xdut.xsinkp.nsg13_lv_nmos[vdss]
+  print out_cm_v sink_headroom_v
   destroy
 
   ac dec 100 10k 10g
