@@ -33,7 +33,7 @@ typical:
 
 # Block benches at the crossings of the ranges, outside CI. Two cases run at once, one ngspice each.
 .PHONY: crossings
-crossings:
+crossings: layout
 	@rm -rf build/crossings
 	$(PYTHON) benches/blocks/crossings.py start build/crossings
 	@cases=$$($(PYTHON) benches/blocks/crossings.py cases) || exit 1; \
