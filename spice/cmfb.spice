@@ -28,8 +28,8 @@ xsmirror vcp sense vdd vdd sg13_lv_pmos w={msense*nsense*6u} l=0.15u ad={msense*
 
 * LOAD DIODE
 * Same ring as the loads, carrying nref Iref - msense Isense - Itrim (plus any current drawn from vcp
-* outside the block). A rise of the common mode lowers it. nref leaves about 1.5 Iref to the trim PMOS,
-* so that the integrator keeps range both ways under mismatch at ss, -40 C.
+* outside the block). A rise of the common mode lowers it. nref leaves the trim PMOS about its
+* reference copy's current, so that int sits near refp and keeps range both ways under mismatch.
 xvcp vcp vcp vdd vdd sg13_lv_pmos w={kdiode*1.52u} l=0.3u ng={kdiode*4} ad={kdiode*0.2508p} pd={kdiode*2.08u} as={kdiode*0.5168p} ps={kdiode*5.76u}
 
 * PULL-DOWN

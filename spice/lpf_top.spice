@@ -5,10 +5,10 @@
 xcore inp inn xp xn yp yn vcpx vcpy vdd vss lpf_core
 
 * COMMON-MODE FEEDBACK
-* msense sets each loop's proportional gain and kdiode the speed of its vcp node. nref balances the diode,
-* the sense mirror and about 1.5 Iref for the trim PMOS. Y's diode current comes partly from the
+* msense sets each loop's proportional gain and kdiode the speed of its vcp node. nref puts each integrator
+* near its reference drain voltage over the corners at code 31. Y's diode current comes partly from the
 * feedforward rings in the core, so its nref is the smaller.
-xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=3.2 nref=13 kdiode=20 wint=27u
+xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=3.2 nref=11 kdiode=20 wint=27u
 xcmfby yp yn irefy vcm vcpy vdd vss cmfb nsense=1 msense=2.0 nref=5.5 kdiode=16 wint=12u
 
 * TUNING AND BIAS

@@ -31,7 +31,7 @@ xgq_2 xp xn xp xn vcpx vdd 0 gm_cell
 xgq_3 xp xn xp xn vcpx vdd 0 gm_cell
 xcxp xp 0 cap_cmim w=11.9u l=11.9u
 xcxn xn 0 cap_cmim w=11.9u l=11.9u
-xcmfbx xp xn irefx vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=13 kdiode=20 wint=27u
+xcmfbx xp xn irefx vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 kdiode=20 wint=27u
 
 * X's next stage is gm3, whose outputs are held at vcm here.
 xnextx_1 xn xp drive drive vdd vdd 0 gm_cell
