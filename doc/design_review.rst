@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second set of cases
-came later from a reading of the plan and the specification. Each row gives the failing case, its
+The plan was reviewed before design work by reviewers who had no part in it, a second set of cases
+came later from a reading of the plan and the specification, and a third from the review of the
+first landing. Each row gives the failing case, its
 severity, what was done, and the test or run that covers it. Rows marked open stand in
 ``signoff/pending``.
 
@@ -71,7 +72,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
    * - 10
      - High-pass corner within 1 % of its 1 MHz limit at fast passives and -40 C.
      - margin
-     - 1.95 pF with 120 kOhm, 0.65 MHz at tt and 0.81 MHz at ff_hot, -40 C in the sign-off run on cb182ed.
+     - 1.95 pF with 120 kOhm, 0.65 MHz at tt and 0.80 MHz at ff_hot, -40 C.
      - ac prints hp_corner_mhz, held by the project's row hp_corner (see the second review, case 5).
 
 .. list-table:: Second review
@@ -87,9 +88,9 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - No run holds the rows to the extracted core, so a layout that adds node capacitance could
        leave no code at the slow end while every schematic row passes.
      - blocks release
-     - Not built yet. The drawn core, its analog configuration and the re-simulation with the
-       extracted lpf_core inside lpf_top are open rows.
-     - open in signoff/pending.
+     - lpf_core is drawn in Magic, signed off for DRC and LVS in its own configuration, and every
+       row of the filter runs with the extracted core inside lpf_top.
+     - every row of signoff/filter.toml, with lpf_core extracted.
    * - 2
      - The common mode can stick with X at vss and Y at vdd, because nothing pulls Y down once gm3
        is off and Y's loads are off.
@@ -116,3 +117,63 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - ac prints hp_corner_mhz, and the project's row hp_corner holds it to 1 MHz at both
        temperature ends of every corner.
      - ac.
+
+.. list-table:: Third review, of the first landing
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The locked rows now hold gain, peaking, HD3, noise and the common-mode margin at both
+       temperature ends. ff at -40 C, never judged before, gave HD3 of -34.9 dBc and 49.0 deg of
+       margin, the worst of the run.
+     - margin
+     - HD3 came from the square-law sense pairs, which put a 20 MHz common mode on Y and so on
+       gm2's bias. Each CMFB now senses its node's mean through rppd and MIM. The margin was held
+       down by the positive X to Y to X loop, which feedforward rings from X into Y's load bias now
+       open. The lock is copied unchanged.
+     - hd3, hd3_38 and cm_phase_margin at both temperature ends of every corner (notes on the
+       square-law sense and on the Y loop).
+   * - 2
+     - Gain at 10 MHz at -0.97 dB at ff, 85 C, down to -1.38 dB over the mismatch seeds, with a
+       sigma of 0.21 dB.
+     - risks rows
+     - The spread came from the common-mode error that the CMFB integrators left under mismatch
+       (up to 21 mV), which sets gm2's bias, and from the follower's sink in triode at ff, 85 C. The
+       integrators keep range both ways, the buffer's output common mode no longer follows the code,
+       and the averager's larger rppd and a weak cross-coupled pair on Y centre the gain.
+     - gain_10m and gain_10m_mismatch at three corners on the extracted core (notes on the
+       integrator range, the follower output and the gain's centre).
+   * - 3
+     - Trim range off centre (+5 % at the slow end, -17 % at the fast end), which extracted node
+       capacitance would use up, and an untrimmed sigma of 1.8 % from the single-ring vcm replica.
+     - blocks release
+     - The DAC mirror went from 1 to 4 to 1 to 3 and each unit got a fourth load ring, which brought
+       back the range that the drawn ring's higher overdrive had lost. The MIMs are sized on the
+       extracted core, and the replica is four ring units.
+     - trim at both temperature ends of every corner on the extracted core, fc at codes 0 and 31
+       (notes on the trim range, the node capacitance budget and the replica).
+   * - 4
+     - Follower output at 0.16 V at ff, -40 C, which leaves the sinks little headroom.
+     - risks rows
+     - vbb is a ring diode raised by a PTAT current, independent of the code, and the sinks have
+       wider fingers. The output sits at 0.21 to 0.34 V. The plan's 0.25 V is missed at ff, -40 C,
+       where the sinks stay saturated.
+     - ac prints out_cm_v. The crossings run prints the sink's drain voltage above its Vdsat.
+   * - 5
+     - The README said that the Y loop's gain is negative at low frequency, while cmloop printed +1
+       for both loops.
+     - text
+     - Text corrected. cmloop also prints each loop's margin and its least distance from -1.
+     - cmloop, and the unit tests of the least distance.
+   * - 6
+     - The annular ring planned for every node device breaks the kit's rule Gat.f, which allows only
+       rectangular gates.
+     - blocks
+     - The drawn ring is a cross of four rectangular gates around one drain contact, W 1.52 um as
+       Magic extracts it. The schematic carries that width.
+     - DRC and LVS of lpf_core (note on the gate rule, and the ring device record).

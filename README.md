@@ -2,32 +2,32 @@
 
 A trimmed second-order Butterworth low-pass for the baseband of a wideband receiver, built as a hard macro on IHP SG13G2 with sg13_lv devices, cap_cmim capacitors and rppd resistors. The cutoff (the -3 dB frequency) is 250 MHz and is held within 5 % at every corner by a 5-bit trim code that tunes the transconductance. The supply is 1.08 to 1.32 V over -40 to 85 C.
 
-The transconductors are pseudo-differential NMOS pairs with PMOS current-source loads, and every device on an integrating node is a concentric (ring) device. The inner drain is one contact, 0.38 um square, and the source is the outer ring, so a node sees a small drain junction next to its gate load. The schematic carries the ring's equivalent W and its AD, PD, AS and PS.
+The transconductors are pseudo-differential NMOS pairs with PMOS current-source loads, and every transconductor device on an integrating node is a concentric (ring) device: one drain contact in the middle, 0.38 um square, with the gate and the source around it, so a node sees a small drain junction next to its gate load. The kit allows only rectangular gates (rule Gat.f), so the drawn ring is a cross of four 0.38 um gates of L 0.3 um around the drain, which Magic extracts as W = 1.52 um. The schematic carries that W with ng=4 and the drawn ring's AD, PD, AS and PS (see doc/ring-device.md).
 
 ## Block diagram
 
 ```
             lpf_core (drawn core)
   inp  ->  gm1 (4) --> X --- gm3 (3) --> Y --+--> buffer --> outp
-  inn       gq (3) <-'  ^              |     |   (AC-coupled     outn
-                        '--- gm2 (3) <-'     |    source
-            Cx, Cy: cap_cmim                  |    followers, 0.5 pF
-                                              |    ADC load)
-  cmfb at X (vcpx)    cmfb at Y (vcpy)        |
-        ^  irefx           ^  irefy           | vbb, ibuf
-        '--------- tune_dac ------------------'
+  inn       gq (3) <-'  |  ^           |     |   (AC-coupled     outn
+                        |  '- gm2 (3) <'     |    source
+                        '-> ff (2) -> vcpy   |    followers, 0.5 pF
+            Cx, Cy: cap_cmim, loss pair on Y |    ADC load)
+  cmfb at X (vcpx)    cmfb at Y (vcpy)       |
+        ^  irefx           ^  irefy          | vbb, ibuf
+        '--------- tune_dac -----------------'
   ibias (20 uA PTAT) ->  5-bit current DAC, (18 + code) units, vcm replica
   code4..code0       ->
 ```
 
-Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side with three ring PMOS loads a side.
+Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side with four ring PMOS loads a side. The feedforward rings (ff) copy gm3's common-mode current into Y's load bias.
 
 | Block | File | Contents |
 |---|---|---|
 | gm_cell | spice/gm_cell.spice | pseudo-differential unit, inverting on each side |
-| lpf_core | spice/lpf_core.spice | gm1, gm2, gq, gm3 and the four integrating capacitors |
-| cmfb | spice/cmfb.spice | current-mode common-mode feedback for one node, with an integral path referred to vcm and a pull-down for a latched start |
-| tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC, vcm replica, reference copies, vbb and the buffer bias |
+| lpf_core | spice/lpf_core.spice | gm1, gm2, gq and gm3, the feedforward rings into vcpy, a weak cross-coupled pair on Y, and the four integrating capacitors |
+| cmfb | spice/cmfb.spice | current-mode common-mode feedback for one node: an rppd and MIM averager, a proportional path, an integral path referred to vcm, and a pull-down for a latched start |
+| tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC, four-ring vcm replica, reference copies at a third of the DAC, vbb and the buffer bias |
 | buffer | spice/buffer.spice | AC-coupled NMOS source followers into the ADC |
 | lpf_top | spice/lpf_top.spice | the macro, with estimated wire loads between blocks |
 
@@ -36,61 +36,67 @@ Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, DC-coupled, common mode equal to vcm |
-| outp, outn | output | follower outputs into the ADC, 0.5 pF per side |
-| vcm | output | common-mode reference for the driving stage, gate-only |
+| outp, outn | output | follower outputs into the ADC, 0.5 pF per side. Output common mode 0.21 to 0.34 V (0.21 V at ff, -40 C, 0.34 V at ss, 85 C) |
+| vcm | output | common-mode reference for the driving stage, gate-only, 0.44 to 0.72 V over the corners, crossings and codes (doc/crossings.md) |
 | ibias | input | 20 uA into the pin at 27 C, proportional to absolute temperature; the pin sits at 0.55 to 0.8 V |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, from `signoff run signoff/filter.toml` on commit cb182ed (2026-12-24). Nothing is extracted yet. Each row is trimmed at its own corner, and mismatch uses ten fixed seeds at tt.
+Every figure below is from `make signoff` on commit 14c6a68 (2026-12-24), with lpf_core drawn and extracted by Magic (capacitance only) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. Mismatch uses ten fixed seeds, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking.
 
-| Row | Limit | Worst | Where | Range over the run |
-|---|---|---|---|---|
-| Cutoff after trim, tt | 237.5 to 262.5 MHz | 245.6 MHz | tt | |
-| Cutoff after trim | 237.5 to 262.5 MHz | 244.9 MHz | ff_hot, 85 C | 244.9 to 248.9 MHz |
-| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 246.2 MHz | tt, sample 8 | 246.2 to 249.8 MHz |
-| Trim code found | found | found | every corner and sample | |
-| Largest step between codes | 4 % | 3.41 % | ff_hot, -40 C | 3.25 to 3.41 % (mismatch up to 3.50 %) |
-| Gain at 10 MHz | -1 to +1 dB | -0.97 dB | ff_hot, 85 C | -0.97 to +0.08 dB |
-| Gain at 10 MHz, mismatch | -1 to +1 dB | -0.68 dB | tt, sample 8 | -0.68 to +0.08 dB |
-| Passband peaking | 1 dB | 0.37 dB | ss_cold | 0.30 to 0.37 dB (mismatch up to 0.49 dB) |
-| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -36.7 dBc | ss_cold | -48.7 to -36.7 dBc |
-| Output noise, 1 to 500 MHz | 450 uV | 262 uV | ff_hot | 211 to 262 uV |
-| Power at typical | 5 mW | 4.04 mW | tt | |
-| Common-mode phase margin | 45 deg | 53.8 deg | ss_cold | 53.8 to 70.7 deg |
-| Common-mode settling | 1 us | 0.26 us | ss_cold, 85 C | 0.016 to 0.26 us |
-| High-pass corner (project row) | 1 MHz | 0.81 MHz | ff_hot, -40 C | 0.54 to 0.81 MHz |
+| Row | Limit | Worst, extracted | Where | Range over the run | Margin |
+|---|---|---|---|---|---|
+| Cutoff after trim, tt | 237.5 to 262.5 MHz | 246.7 MHz | tt | | 9.2 MHz |
+| Cutoff after trim | 237.5 to 262.5 MHz | 244.8 MHz | ff_hot, -40 C | 244.8 to 249.0 MHz | 7.3 MHz |
+| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 244.5 MHz | tt, sample 9 | 244.5 to 249.4 MHz | 7.0 MHz |
+| Trim code found | found | found | every corner and sample | | |
+| Largest step between codes | 4 % | 3.25 % | ff_hot, -40 C | 2.95 to 3.25 % (mismatch up to 3.34 %) | 0.66 % |
+| Gain at 10 MHz | -1 to +1 dB | +0.42 dB | ss_cold, -40 C | -0.38 to +0.42 dB | 0.58 dB |
+| Gain at 10 MHz, mismatch | -1 to +1 dB | +0.65 dB | ss_cold, sample 6 | -0.51 to +0.65 dB | 0.35 dB |
+| Passband peaking | 1 dB | 0.44 dB | ff_hot, -40 C | 0.14 to 0.44 dB (mismatch up to 0.42 dB) | 0.56 dB |
+| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -57.4 dBc | ff_hot, -40 C | -68.9 to -57.4 dBc | 25.4 dB |
+| Output noise, 1 to 500 MHz | 450 uV | 360 uV | ff_hot, 85 C | 289 to 360 uV | 90 uV |
+| Power at typical | 5 mW | 3.46 mW | tt | | 1.54 mW |
+| Common-mode phase margin | 45 deg | 65.4 deg | ff_hot, -40 C, Y loop | 65.4 to 106.2 deg | 20.4 deg |
+| Common-mode settling | 1 us | 0.28 us | ss_cold, -40 C | 0.09 to 0.28 us | 0.72 us |
+| High-pass corner (project row) | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz | 0.20 MHz |
 
-Stretch rows: the cutoff after trim is within 3 % at every corner (244.9 MHz worst), and HD3 misses -38 dBc at ss_cold (-36.7 dBc). The gain at 10 MHz has only 0.03 dB of margin at ff_hot, 85 C, where the follower and the core's output conductance lose the most.
+Stretch rows: the cutoff after trim is within 3 % at every corner (244.8 MHz worst), and HD3 meets -38 dBc everywhere (-57.4 dBc worst). Every loop's least distance from -1 is 0.69 or more (Y loop at ff, -40 C).
 
 The trim codes, the untrimmed spread and the drift with the 27 C code frozen, from the same run:
 
 | Corner | Code | fc at code 12 | fc at codes 0 and 31 | Drift with the 27 C code |
 |---|---|---|---|---|
-| tt, 27 C | 11 | 250.2 MHz | 185.6 / 323.5 MHz | |
-| tt, -40 C | 12 | 248.9 MHz | 183.8 / 325.7 MHz | -0.6 % |
-| tt, 85 C | 14 | 240.5 MHz | 179.6 / 306.8 MHz | -3.8 % |
-| ss_cold, -40 C | 19 | 220.2 MHz | 163.8 / 285.4 MHz | +0.04 % |
-| ss_cold, 85 C | 24 | 212.6 MHz | 160.3 / 262.7 MHz | -4.7 % |
-| ff_hot, -40 C | 6 | 282.2 MHz | 208.1 / 369.7 MHz | -0.4 % |
-| ff_hot, 85 C | 7 | 270.5 MHz | 202.5 / 345.9 MHz | -3.8 % |
+| tt, 27 C | 7 | 271.9 MHz | 205.2 / 345.8 MHz | |
+| tt, -40 C | 8 | 267.0 MHz | 199.5 / 345.1 MHz | -2.2 % |
+| tt, 85 C | 9 | 262.6 MHz | 200.5 / 328.4 MHz | -3.0 % |
+| ss_cold, -40 C | 15 | 236.7 MHz | 178.3 / 301.7 MHz | -1.6 % |
+| ss_cold, 85 C | 17 | 232.7 MHz | 180.0 / 276.8 MHz | -3.8 % |
+| ff_hot, -40 C | 3 | 299.7 MHz | 223.6 / 388.4 MHz | -2.0 % |
+| ff_hot, 85 C | 4 | 291.5 MHz | 223.2 / 366.2 MHz | -2.9 % |
 
-The untrimmed spread at code 12 is -15 % / +13 % around 250 MHz. The range left above the slow, hot corner is 5 % (262.7 MHz at code 31), which extracted node capacitance will use up in part.
+The range is centred on the extracted core: code 31 at ss, 85 C reaches 10.7 % above 250 MHz, and code 0 at ff, -40 C sits 11.8 % below it. The nominal code at tt, 27 C is 7.
+
+## Drawn core
+
+![lpf_core](doc/lpf_core.png)
+
+lpf_core is 84.85 by 47.4 um, drawn by one Magic Tcl script (layout/lpf_core.tcl) from the ring cell (layout/ring.tcl) and the kit's device generators. It is clean in the kit's DRC deck and matches its schematic in LVS (signoff/lpf_core.toml). The units of each transconductor are interleaved along a row with mirror-symmetric halves, and the capacitors of each pair stand side by side. Extraction adds 44 fF at X and 22 fF at Y per side (tt) to the schematic's core, and the MIMs are sized for that. A plain fingered version of the same core carries 6 fF less at X as extracted, because Magic counts each ring's shared drain twice. doc/core-layout.md has the floorplan, the node capacitances and the comparison, and doc/notes/node-capacitance-budget.md the budget of each node.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. It also needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 (the test command installs pytest and numpy in `build/venv`).
+The project needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. It also needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Magic with the kit's technology, GNU make and Python 3 (the test command installs pytest, numpy and klayout in `build/venv`).
 
-Two commands:
+| Command | What it does |
+|---|---|
+| `make test` | unit tests of the measurements, the layouts, our own rule check on the core, then `signoff run` on every configuration (what CI runs) |
+| `make typical` | the trim search and the trimmed cutoff at the typical corner |
+| `make layout` | draws the ring test devices, the core and its fingered variant into build/layout |
+| `make crossings` | the block benches and the trim sweep at the crossings of the ranges, outside CI, written to doc/crossings.md |
 
-```
-make typical     # the filter at the typical corner: the trim search and the trimmed cutoff
-make test        # unit tests of the measurements, then signoff run on every configuration (what CI runs)
-```
-
-`.ci/run` installs the Python packages and calls `make test`. A whole `signoff run` took 11 to 12 minutes on 8 cores in the runs on cb182ed.
+`.ci/run` installs the Python packages and calls `make test`. In `make signoff` on commit 14c6a68 on 8 cores, signoff/filter.toml took about 19 minutes (its spec check 1108 s, the planted fault 28 s) and signoff/lpf_core.toml about 10 s.
 
 ## Benches
 
@@ -99,30 +105,34 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | Bench | Prints |
 |---|---|
 | trim (benches/trim.py) | found, code, fc_mhz, max_step_pct, fc_nominal_mhz (code 12), fc_code0_mhz, fc_code31_mhz, code_27c, drift_pct |
-| ac | gain_10m_db, peaking_db (largest gain above 10 MHz less the 10 MHz gain), fc_mhz, hp_corner_mhz |
+| ac | out_cm_v (the follower outputs' common mode), gain_10m_db, peaking_db (largest gain above 10 MHz less the 10 MHz gain), fc_mhz, hp_corner_mhz |
 | hd3 | hd3_dbc at 10 MHz and 200 mVpp differential, from Fourier correlators over four periods |
 | noise | noise_uv, differential output noise from 1 to 500 MHz from .noise |
 | power | power_mw from a transient |
-| cmloop | pm_deg, crossover and low-frequency sign of each CMFB loop at codes 0 and 31, by Tian's double injection at the opened vcp net (post script benches/loopgain.py) |
+| cmloop | for each CMFB loop at codes 0 and 31: pm_deg, the low-frequency sign, the crossover and the least distance of T from -1, by Tian's double injection at the opened vcp net (post script benches/loopgain.py) |
 | startup | settle_us after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31 |
-
-`make crossings` runs the block benches under `benches/blocks/` (gm_cell, cmfb, tune_dac and buffer) and the trim bench at the crossings of the supply, temperature and passive ranges, outside the sign-off, and writes their figures to `doc/crossings.md`.
+| core_cap (signoff/lpf_core.toml) | cx_ff and cy_ff, each side's capacitance at X and Y of the core alone, biased as in the filter |
+| rules (signoff/lpf_core.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
 
 ## Notes on the measurements
 
-- The Y loop stabilises the positive common-mode loop through X (gm3 and gm2 both invert the common mode), so its loop gain is negative at low frequency and cmloop prints a sign of -1 for it. The margin is the distance of T from -1 at the crossover, folded into one turn. The start-up bench shows that the closed loop settles.
-- cmloop prints no separate vcp pole. The Y loop's phase does not follow a simple pole pattern, so the margin and crossover stand for it.
-- rppd resistors make noise in .noise. In a .noise run of one 118.5 kOhm rppd alone at tt, done by hand, it gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias resistors.
-- The MIM bottom-plate stray is not in the kit's cap_cmim model. The buffer adds it as an estimate (cparasitic), and the core has its capacitors' bottom plates on vss.
-- Every figure is from the schematic with estimated wire loads. Nothing is drawn yet, so no figure is extracted.
+- Both common-mode loops are negative feedback at low frequency, and cmloop prints a sign of +1 for each. The loop through Y's vcp also contains the positive common-mode loop X to Y to X, which the feedforward rings open. The margin is the distance of T from -1 at the crossover, folded into one turn, and the least distance of T from -1 over the whole sweep is printed beside it.
+- cmloop prints no separate vcp pole. The loops' phase does not follow a simple pole pattern, so the margin, the crossover and the least distance stand for it.
+- rppd resistors make noise in .noise. In a .noise run of one 118.5 kOhm rppd alone at tt, done by hand, it gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias and the averagers' resistors.
+- The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
+- Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
+- The own rule rows of the core get no value from signoff, which takes no figure from a command that reads no netlist. `make layout-rules` runs the same script on the same GDS in `make test` and fails on a broken rule (see signoff/pending).
 
 ## Departures from the plan
 
+- The ring device is a cross of four rectangular gates (W 1.52 um), because the kit forbids annular gates.
 - cmfb has a vcm port beside the plan's ports. Its integral path compares the node with a copy of the reference whose gate is vcm, so that gm1 (biased from vcm by the driving stage) and gm2 (biased from Y) share one reference.
-- Each CMFB has an integral path beside the plan's proportional path, because the proportional path alone left 10 to 20 mV of common-mode error over codes.
-- The load rings are L = 0.3 um, three a side in each gm_cell, and gq is three units.
-- vbb sits 0.125 V above vcm at tt, not 0.3 V, to stay below vdd - 0.15 V at ss, 85 C and code 31.
+- Each CMFB has an integral path beside the plan's proportional path, and senses its node's mean through an rppd and MIM averager rather than a sense ring on each side.
+- lpf_core holds two more kinds of device on top of the plan's: feedforward rings from X into vcpy, and a weak cross-coupled pair on Y (plain devices, W 0.65 um, L 2 um, because the smallest ring would be ten times too strong).
+- The load rings are L = 0.3 um, four a side in each gm_cell, and gq is three units.
+- The DAC feeds the replica and the references at a third of their current (1 to 3), not a quarter, and the vcm replica is four ring units.
+- vbb is a ring diode raised by a PTAT current, not vcm raised by the DAC's current, so it no longer follows the code. The follower output sits at 0.21 V at ff, -40 C, below the plan's 0.25 V, with the sinks saturated there (doc/crossings.md).
 
 ## Design notes
 
-The design review is in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`.
+The design review is in `doc/design_review.rst`, and each design failure met on the way has a short note in `doc/notes/`. The block benches at the crossings of the ranges are recorded in `doc/crossings.md`.

@@ -28,7 +28,7 @@ Magic extracts each ring as four devices of W = 0.38 um in parallel, and netgen 
 | AS | 1.795 um² | 0.5168 um² | 4 x 0.1292 = 0.5168 um² | 4 x 0.1292 = 0.5168 um² |
 | PS | 9.01 um | 5.76 um | 4 x 1.44 = 5.76 um | 4 x 1.44 = 5.76 um |
 
-The eight ring lines of spice/gm_cell.spice (the two input rings and the six load rings) changed from `w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u` to `w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u`. The other ring devices of the filter (the cmfb sense, reference, pull-down and diode devices and the tune_dac replicas) take the same numbers, scaled by their own counts. The width of a ring falls by 36 %, so the gm of a unit at a given current, the replica's gate voltage and the loads' headroom all move. We ran the trim bench (`signoff sim signoff/filter.toml trim --corner tt --samples 0`) on a copy of the tree in which cmfb and tune_dac also carried the new values: the cutoff at code 12 fell from 250.2 MHz to 201.3 MHz, the trim settled on code 29 (248.0 MHz) at 27 C, and at 85 C no code reached 250 MHz (233.3 MHz at code 31). The filter must be re-centred for the drawn ring.
+The ring lines of spice/gm_cell.spice (the input rings and the load rings) changed from `w=2.37u l=0.3u ad=0.1444p pd=2.37u as=1.795p ps=9.01u` to `w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u`. The other ring devices of the filter (the cmfb sense, reference, pull-down and diode devices and the tune_dac replicas) take the same numbers, scaled by their own counts. The width of a ring falls by 36 %, so the gm of a unit at a given current, the replica's gate voltage and the loads' headroom all move. We ran the trim bench (`signoff sim signoff/filter.toml trim --corner tt --samples 0`) on a copy of the tree in which cmfb and tune_dac also carried the new values: the cutoff at code 12 fell from 250.2 MHz to 201.3 MHz, the trim settled on code 29 (248.0 MHz) at 27 C, and at 85 C no code reached 250 MHz (233.3 MHz at code 31). The filter was then re-centred for the drawn ring, with four loads a side and smaller capacitors.
 
 ## Which width is right
 
@@ -59,7 +59,7 @@ Small-signal drain capacitance of one ring at tt, from ngspice AC at 1 MHz (NMOS
 | Four 0.38 um devices with the true drain area and perimeter | 1.25 fF | |
 | As Magic extracts it | 1.50 fF | 1.20 fF |
 
-The extracted netlist therefore puts about 0.47 fF (NMOS) and 0.36 fF (PMOS) more on the node for each ring than the schematic. About half is Magic's double drain (0.25 fF) and the rest is the model's own terms for four one-finger devices against one four-finger device. With 40 ring drains on each side of X this is about 16 fF, or 2 % of the node, and it stays in the extracted simulation, where it is the more pessimistic figure.
+The extracted netlist therefore puts about 0.47 fF (NMOS) and 0.36 fF (PMOS) more on the node for each ring than the schematic. About half is Magic's double drain (0.25 fF) and the rest is the model's own terms for four one-finger devices against one four-finger device. In the core, with 50 ring drains on each side of X, halving every ring drain's area and perimeter in the extracted netlist takes 12.0 fF (2.8 % of the node) off X at tt (see the note Core layout). The double drain stays in the extracted simulation, where it is the more pessimistic figure.
 
 ## Runs
 
