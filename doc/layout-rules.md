@@ -60,7 +60,7 @@ The script exits with 1, a message on stderr and nothing on stdout, when the GDS
 
 ## Sign-off entries
 
-These go into `signoff/lpf_core.toml`. The GDS must be written from the core's Magic script before the run.
+These rows stand in `signoff/lpf_core.toml`. signoff gives them no value, because it takes no figure from a command bench that never reads $SIGNOFF_NETLIST, so they stand in signoff/pending with a reason that begins 'tool:'. `make layout-rules`, part of `make test`, runs the same script with `--check` on the same GDS and fails when a figure breaks its rule.
 
 ```toml
 # OWN LAYOUT RULES
