@@ -6,6 +6,6 @@
 - A 0.2 um Metal2 stub must be at least 0.72 um long (M2.d) and reach 0.05 um past the via at both ends (M2.c1).
 - `ext2spice -o` writes nothing, silently, unless `-p` is given after `extract path`.
 - Generated cell names are random. `random seed 1` makes the GDS repeatable.
-- Magic counts a ring's shared drain once for each of its four gates' halves, so the extracted netlist holds the drain's area and perimeter twice (about 0.25 fF a ring).
+- Magic gives each of a ring's four gates half of the shared drain, so the extracted netlist holds the drain's area and perimeter twice (about 0.25 fF a ring).
 - signoff takes no figure from a command bench that never reads $SIGNOFF_NETLIST, so our own rule script, which reads the GDS, runs as `make layout-rules` instead (see signoff/pending).
 - The kit's DRC deck checks the wide-line spaces with shielding on, so two wide lines facing each other are not flagged, and its LU.b passes an N+ area of which any part is within 20 um of a tie. Our own script measures both as the rules are written (doc/layout-rules.md).
