@@ -260,8 +260,9 @@ def run(top_files):
     except KeyError as missing:
         raise MeasurementError(f"{missing.args[0]} is not set") from None
     folder.mkdir(parents=True, exist_ok=True)
-    cells = re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())
-    includes = [netlist, *files_to_add(netlist.read_text(), top_files), ROOT / "benches" / "fixture.spice"]
+    netlist_text = netlist.read_text()
+    cells = sorted(subcircuits(netlist_text))
+    includes = [netlist, *files_to_add(netlist_text, top_files), ROOT / "benches" / "fixture.spice"]
     here = evaluate("sweep", sweep("sweep", header, includes, folder))
 
     # At 27 C the second sweep would repeat the first.

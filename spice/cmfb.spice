@@ -3,7 +3,7 @@
 
 * REFERENCE
 * Ring unit diode, so that its gate sits at the replica's vcm for the same current.
-* Ring counts go in as fingers (ng), so that each finger has the ring's width and narrow-width effect.
+* Each ring is four fingers (ng) of 0.38 um, as Magic extracts the drawn cross.
 xref iref iref vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u
 xsink vcp iref vss vss sg13_lv_nmos w={nref*1.52u} l=0.3u ng={nref*4} ad={nref*0.2508p} pd={nref*2.08u} as={nref*0.5168p} ps={nref*5.76u}
 

@@ -10,7 +10,7 @@ xswitch out on drain vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u p
 * PMOS UNIT
 
 .subckt tune_dac_pmos out gate vdd
-xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u ; L 2 um keeps the 1 to 4 ratio within 2.2 % over supply, W leaves 80 mV on the DAC cascode at ss, 85 C
+xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u ; L 2 um keeps a 1 to 4 ratio within 2.2 % over supply, W leaves 80 mV on the DAC cascode at ss, 85 C
 .ends tune_dac_pmos
 
 * TUNING DAC AND BIAS

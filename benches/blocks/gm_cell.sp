@@ -22,7 +22,7 @@ rsrcp sigp inp 200
 rsrcn sign inn 200
 
 * LOAD DIODE
-* A unit with its outputs on vcp is the load diode. Each side's three loads carry the current of
+* A unit with its outputs on vcp is the load diode. Each side's four loads carry the current of
 * one input ring at vcm, which is where the CMFB sets them.
 xdiode vcm vcm vcp vcp vcp vdd 0 gm_cell
 xwvcp vcp 0 cparasitic c=8f

@@ -1,6 +1,6 @@
 # HD3 from the square-law common-mode sense
 
-With the lock's rows at both temperature ends, HD3 at ff, -40 C read -34.9 dBc (commit 6fb468d, `signoff sim signoff/filter.toml hd3 --corner ff_hot`), 2.9 dB inside its limit. A deck run by hand at that corner took the Fourier terms of each node. Y swung 130 mV peak differential with 2.3 % of third harmonic, and its common mode carried 6.5 mV at 20 MHz.
+With the lock's rows at both temperature ends, HD3 at ff, -40 C read -34.9 dBc (commit 6fb468d, `signoff sim signoff/filter.toml hd3 --corner ff_hot`), 2.9 dB inside its limit. A deck run by hand at that corner on a copy of the same commit took the Fourier terms of each node. Y swung 130 mV peak differential with 2.3 % of third harmonic, and its common mode carried 6.5 mV at 20 MHz.
 
 Each CMFB sensed its node with one square-law ring on each side. The pair's summed current holds the mean of the squares, so the loop moves the node's common mode by about vd^2 / (8 Vov) at twice the signal frequency. Y's common mode biases gm2, which sits in the feedback path of the loop, so that ripple multiplies gm2's signal and lands at 3f. With a behavioural averager in place of the sense pair (a diagnostic deck, not kept), HD3 fell to -41 dBc.
 

@@ -1,6 +1,6 @@
 # Gain at 10 MHz off centre
 
-After the fixes above, the gain at 10 MHz in the full sign-off run on the schematic lay between -1.11 and -0.40 dB over the corners, and down to -1.38 dB in the mismatch samples at ff_hot. The loss at Y (the output conductance of gm3's rings and loads, about a twelfth of their gm) and the follower's body effect take about 2.6 dB together, and four gm1 units against three gm2 units give back 2.5 dB.
+After the fixes above, the gain at 10 MHz in a full sign-off run on the schematic (the work tree just before commit a0993a3) lay between -1.11 and -0.40 dB over the corners, and down to -1.38 dB in the mismatch samples at ff_hot. The loss at Y (the output conductance of gm3's rings and loads, about a twelfth of their gm) and the follower's body effect take about 2.6 dB together, and four gm1 units against three gm2 units give back 2.5 dB.
 
 - The averager's rppd went from 50 to 200 kOhm, which took 15 uS of loss off each side of Y (+0.2 dB).
 - A weak cross-coupled pair on Y (W 0.65 um, L 2 um) cancels part of Y's loss (+0.3 to +0.5 dB, more at -40 C).
