@@ -96,7 +96,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws the ring test devices, the core and its fingered variant into build/layout |
 | `make crossings` | the block benches and the trim sweep at the crossings of the ranges, outside CI, written to doc/crossings.md |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit ce51b1e with an empty HOME it took 20.6 minutes on 8 cores and gave the same figures as the run above: signoff/filter.toml about 20 minutes (its spec check 1173 s, the planted fault 30 s), signoff/lpf_core.toml about 10 s, and the unit tests, layouts and rule check under a minute.
+`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit b099238 with an empty HOME it took 20.0 minutes on 8 cores and gave the same figures as the run above: signoff/filter.toml about 20 minutes (its spec check 1173 s, the planted fault 30 s), signoff/lpf_core.toml about 10 s, and the unit tests, layouts and rule check under a minute.
 
 ## Benches
 
