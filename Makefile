@@ -15,7 +15,7 @@ unit:
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/lpf_core.gds --top lpf_core --check
 
-signoff: layout
+signoff: layout cosim
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -26,6 +26,15 @@ signoff: layout
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# trim_sar with the bench's tester for d_cosim in benches/cosim.sp, which loads it from $ROOT/build/cosim.
+COSIM_SOURCES = benches/cosim_wrapper.sv benches/cosim_tester.sv rtl/trim_sar.sv
+.PHONY: cosim
+cosim: build/cosim/cosim.vvp
+
+build/cosim/cosim.vvp: $(COSIM_SOURCES)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s cosim_wrapper -o $@ $(COSIM_SOURCES)
 
 # The filter at the typical corner: trim search and trimmed cutoff.
 typical:
@@ -52,3 +61,26 @@ layout:
 	$(MAGIC) layout/ring_devices.tcl
 	$(MAGIC) layout/lpf_core.tcl
 	LPF_DEVICE=fingered $(MAGIC) layout/lpf_core.tcl
+
+# The kit's stock OpenROAD flow on the trim controller, into build/flow.
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
+# The trim controller's self-checking bench in Icarus, into build/rtl.
+.PHONY: rtl
+rtl:
+	$(PYTHON) benches/rtl.py --out build/rtl
+
+# The model's parameters at tt for the controller's testbench, from the model bench's block simulations.
+.PHONY: model-params
+model-params:
+	signoff sim signoff/filter.toml model --corner tt --samples 0 --out build/model-params
+	cp build/model-params/spec/model/tt/params.txt model/params_tt.txt
+	sed -i '1a # Copied from the model bench at tt by `make model-params`, for the controller'"'"'s testbench.' model/params_tt.txt
+
+# Records of the model too long for CI, written to doc/records whether they meet the limits or not.
+.PHONY: model-records
+model-records:
+	-$(PYTHON) model/records.py calibration --out doc/records/model-calibration.md
+	-$(PYTHON) model/records.py grid --out doc/records/model-grid.md

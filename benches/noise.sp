@@ -13,6 +13,8 @@ vsup vdd 0 {vdd}
 
 .control
 noise v(outp,outn) vsigp dec 100 1meg 500meg
+setplot noise1
+wrdata noise_density onoise_spectrum
 setplot noise2
 let noise_uv = onoise_total * 1e6
 print noise_uv

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, a second set of cases
-came later from a reading of the plan and the specification, and a third from the review of the
-first landing. Each row gives the failing case, its
+came later from a reading of the plan and the specification, a third from the review of the
+first landing, and a fourth from the controller's and the model's first runs. Each row gives the failing case, its
 severity, what was done, and the test or run that covers it. Rows marked open stand in
 ``signoff/pending``.
 
@@ -41,7 +41,8 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - risks rows
      - The search checks the final code and code + 1. Code 31 below or code 0 above is a failure.
        The trim bench and the decks' own search apply the same rule.
-     - trim reports found = 0 in those cases. The controller's bench is not built yet (open).
+     - trim reports found = 0 in those cases. The controller's testbench (rtl) runs the model with gm
+       scaled by 0.6 and by 1.6 and requires fail, not done, in both.
    * - 5
      - Start-up row blind to a latch, since settling was taken against each node's own final value.
      - blocks
@@ -102,9 +103,11 @@ severity, what was done, and the test or run that covers it. Rows marked open st
    * - 3
      - A comparison held for more than one clock is taken for several codes.
      - risks rows
-     - Not built yet. The controller will use a four-phase handshake (meas_request falls on
-       acceptance, the next request waits for meas_valid low), tested with long, late answers.
-     - open in signoff/pending with the controller.
+     - rtl/trim_sar.sv uses a four-phase handshake: meas_valid passes two flip-flops, meas_request
+       falls when an answer is taken, and the next code is requested only after meas_valid is low.
+       A new search also waits for meas_valid low before its first request.
+     - rtl: a checker of the handshake's order on every request, answers held for TIMEOUT - 10
+       clocks, late answers, seeded jitter, a meas_valid that never falls, and a second start.
    * - 4
      - The trim bench could report a code that the controller would reject.
      - risks rows
@@ -177,3 +180,34 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - The drawn ring is a cross of four rectangular gates around one drain contact, W 1.52 um as
        Magic extracts it. The schematic carries that width.
      - DRC and LVS of lpf_core (note on the gate rule, and the ring device record).
+
+.. list-table:: Fourth review, of the controller and the model
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - An unknown answer (meas_above and meas_below at x) is taken as valid: the test for a garbled
+       pair was written so that an x fell into the accepting branch, and the search ended done.
+     - risks rows
+     - The answer is taken only where the one-hot test is true, and every other case is garbled.
+     - rtl, case garbled_unknown.
+   * - 2
+     - After a fail on a meas_valid that never falls, a new start raises meas_request while the old
+       meas_valid is still high, and the stale answer would be taken for code 10000.
+     - risks rows
+     - A start waits for meas_valid low before the first request, with the same time-out.
+     - rtl, case restart (the first request follows the start by one clock more).
+   * - 3
+     - The model built from a unit biased at vcm put the cutoff 1.9 % below the transistors at tt,
+       because X sits 2.7 mV and Y 1.8 mV above vcm in the filter, which raises the current of every
+       unit whose gate is on X.
+     - margin
+     - The model bench biases the unit and holds the open filter's X and Y at the voltages that the
+       filter's own operating point gives at the same code. The error fell to 0.1 %.
+     - model at every corner (model_fc, model_code).
+

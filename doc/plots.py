@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the folders of one signoff run (build/signoff/filter/spec)."""
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+
+
+class PlotError(ValueError):
+    pass
+
+
+# READING
+
+def numbers(path, columns):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise PlotError(f"{path} line {number} is not numbers") from None
+        if len(values) != columns or not all(map(math.isfinite, values)):
+            raise PlotError(f"{path} line {number} does not hold {columns} finite numbers")
+        rows.append(values)
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    return rows
+
+
+def response(folder):
+    """The transistor response at the trimmed code that the model bench writes, as (MHz, dB)."""
+    rows = numbers(folder / "data" / "response", 3)
+    return [row[0] / 1e6 for row in rows], [20 * math.log10(math.hypot(row[1], row[2])) for row in rows]
+
+
+def trimmed_code(folder):
+    found = re.search(r"(?m)^transistor search: code (\d+)", (folder / "model.log").read_text())
+    if not found:
+        raise PlotError(f"{folder / 'model.log'} names no code")
+    return int(found.group(1))
+
+
+def cutoff_table(path):
+    """fc against code from the first table of the trim bench's log."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    text = path.read_text().split("\n\n")[1] if "\n\n" in path.read_text() else ""
+    rows = re.findall(r"(?m)^\s*(\d+)\s+([0-9.]+)\s+(above|below)\s*$", text)
+    if len(rows) != 32:
+        raise PlotError(f"{path} holds {len(rows)} codes in its first table, not 32")
+    return [int(code) for code, _, _ in rows], [float(fc) for _, fc, _ in rows]
+
+
+def noise_density(path):
+    rows = numbers(path, 2)
+    return [row[0] / 1e6 for row in rows], [row[1] * 1e9 for row in rows]
+
+
+# PLOTS
+
+def figure():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    plot, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    axes.grid(True, which="both", linewidth=0.3)
+    return plot, axes
+
+
+def save(plot, path):
+    plot.tight_layout()
+    plot.savefig(path)
+    plot.clf()
+
+
+def draw(run, out):
+    out.mkdir(parents=True, exist_ok=True)
+
+    plot, axes = figure()
+    for corner in CORNERS:
+        folder = run / "model" / corner
+        frequencies, gains = response(folder)
+        axes.semilogx(frequencies, gains, color=COLOURS[corner], label=f"{corner}, code {trimmed_code(folder)}")
+    axes.set_xlim(1, 2000)
+    axes.set_ylim(-30, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("gain (dB)")
+    axes.axvline(250, color="grey", linewidth=0.6)
+    axes.legend(fontsize=8)
+    save(plot, out / "response.png")
+
+    plot, axes = figure()
+    for corner in CORNERS:
+        for temp, style in (("-40", "--"), ("85", "-")):
+            codes, cutoffs = cutoff_table(run / "trim" / f"{corner}_temp_{temp}" / "trim.log")
+            axes.plot(codes, cutoffs, style, color=COLOURS[corner], label=f"{corner}, {temp} C")
+    axes.axhspan(237.5, 262.5, color="grey", alpha=0.15)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("fc (MHz)")
+    axes.legend(fontsize=7, ncol=2)
+    save(plot, out / "fc_code.png")
+
+    plot, axes = figure()
+    for corner in CORNERS:
+        for temp, style in (("-40", "--"), ("85", "-")):
+            frequencies, density = noise_density(run / "noise" / f"{corner}_temp_{temp}" / "noise_density")
+            axes.semilogx(frequencies, density, style, color=COLOURS[corner], label=f"{corner}, {temp} C")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("output noise (nV/sqrt(Hz))")
+    axes.legend(fontsize=7, ncol=2)
+    save(plot, out / "noise.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, nargs="?", default=Path("build/signoff/filter/spec"))
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    args = parser.parse_args(argv)
+    try:
+        draw(args.run, args.out)
+    except (PlotError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

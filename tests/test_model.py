@@ -1,0 +1,142 @@
+import cmath
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model  # noqa: E402
+from trim import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+# POLES AND CORNERS
+
+def test_pole_from_lag_known_answer():
+    pole = 5e9
+    ratio = 1 / complex(1, 250e6 / pole)
+    assert model.pole_from_lag(ratio, 250e6) == pytest.approx(pole, rel=1e-9)
+
+
+def test_pole_from_lead_fails():
+    with pytest.raises(MeasurementError):
+        model.pole_from_lag(complex(1, 0.01), 250e6)
+
+
+def test_hp_corner_known_answer():
+    corner = 0.7e6
+
+    def high_pass(frequency):
+        return complex(0, frequency / corner) / complex(1, frequency / corner)
+
+    assert model.hp_corner(high_pass(1e6), high_pass(10e6)) == pytest.approx(corner, rel=1e-9)
+
+
+def test_hp_corner_swapped_probes_fail():
+    def high_pass(frequency):
+        return complex(0, frequency / 0.7e6) / complex(1, frequency / 0.7e6)
+
+    with pytest.raises(MeasurementError):
+        model.hp_corner(high_pass(10e6), high_pass(1e6))
+
+
+# FILES
+
+def test_read_complex(tmp_path):
+    path = tmp_path / "two"
+    path.write_text(" 1e7 1 -2 1e7 3 4\n 2.5e8 5 6 2.5e8 7 8\n")
+    rows = model.read_complex(path, 2)
+    assert model.at_frequency(rows, 2.5e8) == [complex(5, 6), complex(7, 8)]
+    assert model.at_frequency(rows, 1e7)[0] == complex(1, -2)
+    with pytest.raises(MeasurementError):
+        model.at_frequency(rows, 1.3e8)
+
+
+@pytest.mark.parametrize("text", ["", "1e7 1 2\n", "1e7 1 x 1e7 3 4\n", "1e7 1 2 2e7 3 4\n", "1e7 nan 2 1e7 3 4\n"])
+def test_read_complex_garbled(tmp_path, text):
+    path = tmp_path / "bad"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        model.read_complex(path, 2)
+
+
+def test_read_complex_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.read_complex(tmp_path / "none", 1)
+
+
+def test_read_bias():
+    bias = model.read_bias(CASES / "response.log")
+    assert bias == {"xp": 0.5412229, "xn": 0.5412231, "yp": 0.539471, "yn": 0.5394712}
+
+
+@pytest.mark.parametrize("case", ["response_short.log", "response_garbled.log"])
+def test_read_bias_incomplete(case):
+    with pytest.raises(MeasurementError):
+        model.read_bias(CASES / case)
+
+
+def test_open_top():
+    text = ".subckt lpf_top inp inn outp outn vdd vss\nxcore inp inn xp xn yp yn vdd vss lpf_core\n.ends lpf_top\n"
+    opened = model.open_top(text)
+    assert ".subckt lpf_open inp inn outp outn vdd vss xp xn yp yn" in opened
+    assert ".ends lpf_open" in opened
+    with pytest.raises(MeasurementError):
+        model.open_top(text + text)
+
+
+# PARAMETERS
+
+def test_parameters_known_answer(tmp_path):
+    """Admittances made from known values come back as those values."""
+    gm, go, cx, cy, gx, gy, pole = 3e-4, 2e-5, 0.6e-12, 0.55e-12, 4e-6, -1e-5, 30e9
+    follower_gain, follower_pole, corner = 0.8, 1.4e9, 0.65e6
+
+    def unit(frequency):
+        return gm / complex(1, frequency / pole)
+
+    def follower(frequency):
+        return (follower_gain * complex(0, frequency / corner) / complex(1, frequency / corner)
+                / complex(1, frequency / follower_pole))
+
+    def row(frequency, values):
+        return " ".join(f"{frequency:.9e} {value.real:.12e} {value.imag:.12e}" for value in values)
+
+    data = tmp_path
+    frequencies = (10e6, 130e6, 250e6)
+    x_lines, y_lines = [], []
+    for frequency in frequencies:
+        s = complex(0, 2 * math.pi * frequency)
+        yxx = 3 * unit(frequency) + 10 * go + gx + s * cx
+        yyy = 3 * go + gy + s * cy
+        x_lines.append(row(frequency, [yxx, -3 * unit(frequency)]))
+        y_lines.append(row(frequency, [-3 * unit(frequency), yyy, follower(frequency)]))
+    (data / "drive_x").write_text("\n".join(x_lines) + "\n")
+    (data / "drive_y").write_text("\n".join(y_lines) + "\n")
+    (data / "drive_y_low").write_text(row(1e6, [follower(1e6)]) + "\n")
+
+    transfer = {7: (unit(10e6), unit(250e6))}
+    values, checks = model.parameters({7: unit(10e6).real}, {7: go}, transfer, 7, data)
+    assert values["cx"] == pytest.approx(cx, rel=1e-3)
+    assert values["cy"] == pytest.approx(cy, rel=1e-3)
+    assert values["gm_pole"] == pytest.approx(pole, rel=1e-3)
+    assert values["hp_corner"] == pytest.approx(corner, rel=1e-3)
+    assert values["follower_pole"] == pytest.approx(follower_pole, rel=1e-3)
+    assert values["follower_gain"] == pytest.approx(follower_gain, rel=1e-3)
+    assert values["gx_extra"] == pytest.approx(gx, abs=0.05e-6)
+    assert values["gy_extra"] == pytest.approx(gy, abs=0.05e-6)
+    assert abs(checks["gm2 units seen from Y"]) == pytest.approx(3, rel=1e-3)
+
+
+# PRINTED FIGURES
+
+def test_printed():
+    assert model.printed("code = 7\ndone = 1\n", "code", "here") == 7
+    with pytest.raises(MeasurementError):
+        model.printed("code = 7\ncode = 8\n", "code", "here")
+    with pytest.raises(MeasurementError):
+        model.printed("done = 1\n", "code", "here")
+    with pytest.raises(MeasurementError):
+        model.printed("code = seven\n", "code", "here")

@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "model"))
+import records  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "plots"
+
+
+def test_records_printed():
+    assert records.printed("code = 7\nfc_hz = 2.5e8\n", "fc_hz") == 2.5e8
+    with pytest.raises(records.RecordError):
+        records.printed("fc_hz = 1\nfc_hz = 2\n", "fc_hz")
+    with pytest.raises(records.RecordError):
+        records.printed("code = 7\n", "fc_hz")
+
+
+sys.path.insert(0, str(ROOT / "doc"))
+import plots  # noqa: E402
+
+
+def test_cutoff_table_reads_the_first_table():
+    codes, cutoffs = plots.cutoff_table(CASES / "trim.log")
+    assert codes == list(range(32))
+    assert cutoffs[0] == 200.0 and cutoffs[31] == 293.0
+
+
+def test_cutoff_table_short_fails():
+    with pytest.raises(plots.PlotError):
+        plots.cutoff_table(CASES / "trim_short.log")
+
+
+def test_numbers_garbled_and_missing(tmp_path):
+    path = tmp_path / "density"
+    path.write_text("1e6 2e-9\n2e6 x\n")
+    with pytest.raises(plots.PlotError):
+        plots.numbers(path, 2)
+    with pytest.raises(plots.PlotError):
+        plots.numbers(tmp_path / "none", 2)
+    path.write_text("1e6 2e-9\n")
+    assert plots.noise_density(path) == ([1.0], [2.0])

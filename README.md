@@ -30,6 +30,10 @@ Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side
 | tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC, four-ring vcm replica, reference copies at a third of the DAC, vbb and the buffer bias |
 | buffer | spice/buffer.spice | AC-coupled NMOS source followers into the ADC |
 | lpf_top | spice/lpf_top.spice | the macro, with estimated wire loads between blocks |
+| trim_sar | rtl/trim_sar.sv | the power-up trim controller, successive approximation with a four-phase handshake |
+| lpf_model | model/lpf_model.sv | real-number model of the filter, its parameters from the model bench's block simulations |
+
+The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim procedure and results with their plots.
 
 ## Pins
 
@@ -87,7 +91,7 @@ lpf_core is 84.85 by 47.4 um, drawn by one Magic Tcl script (layout/lpf_core.tcl
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. It also needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, Magic with the kit's technology, GNU make and Python 3 (the test command installs pytest, numpy and klayout in `build/venv`).
+The project needs `signoff`, the sign-off command installed on the design machines. It judges every row of the specification over the corners and mismatch samples, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. It also needs ngspice 45 with the kit's OSDI models and XSPICE d_cosim, the IHP SG13G2 kit under `$PDK_ROOT`, Magic with the kit's technology, Icarus Verilog 13, Yosys with read_slang, the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow), GNU make and Python 3 (the test command installs pytest, numpy and klayout in `build/venv`; `doc/plots.py` needs matplotlib, outside CI).
 
 | Command | What it does |
 |---|---|
@@ -95,6 +99,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make typical` | the trim search and the trimmed cutoff at the typical corner |
 | `make layout` | draws the ring test devices, the core and its fingered variant into build/layout |
 | `make crossings` | the block benches and the trim sweep at the crossings of the ranges, outside CI, written to doc/crossings.md |
+| `make flow` | the kit's stock OpenROAD flow on trim_sar into build/flow |
+| `make rtl` | the controller's testbench in Icarus into build/rtl |
+| `make cosim` | compiles trim_sar with the cosim tester for d_cosim into build/cosim (the signoff target depends on it) |
+| `make model-params` | the model's parameters at tt (model/params_tt.txt), which the controller's testbench reads |
+| `make model-records` | records of the model too long for CI, written to doc/records whether met or not |
 
 `.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit b099238 with an empty HOME it took 20.0 minutes on 8 cores and gave the same figures as the run above: signoff/filter.toml about 20 minutes (its spec check 1173 s, the planted fault 30 s), signoff/lpf_core.toml about 10 s, and the unit tests, layouts and rule check under a minute.
 
@@ -113,6 +122,20 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | startup | settle_us after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31 |
 | core_cap (signoff/lpf_core.toml) | cx_ff and cy_ff, each side's capacitance at X and Y of the core alone, biased as in the filter |
 | rules (signoff/lpf_core.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
+| model (benches/model.py) | fc_error_pct and code_difference: the model, with its parameters from this run's block simulations, against the transistors at the same corner (below) |
+| rtl (benches/rtl.py) | failures, reset_unknown_outputs, scaled_gm_code_error, missing_flagged, garbled_flagged from tb/trim_sar_tb.sv around the model, no corners |
+| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached |
+| flow (benches/flow.py) | route_violations, setup_slack_ns and hold_slack_ns, worst of the slow and fast corners with a 5 % derate, from the stock flow's reports, no corners |
+
+## The model and its bench
+
+model/lpf_model.sv solves the two integrators in real numbers with a fixed 10 ps step, with Cx and Cy apart, the output conductances at X and Y, each unit's excess phase to first order, the coupling's high-pass corner and the follower's gain and pole. The unit counts (gm1 4, gm2 3, gq 3, gm3 3) are the plan's and are not measured, so a core built with other counts disagrees with the model. The model bench runs three ngspice decks at the corner being judged and writes the parameter file from them:
+
+- one unit (the schematic gm_cell) with its gates and outputs held at the filter's X voltages, at each of the 32 codes, for gm, its phase at 250 MHz and the output conductance, beside the transistor filter's comparison at each code, from which the controller's rule gives the transistors' code;
+- the filter's response at that code, and its operating point, which sets the unit's and the open filter's bias;
+- lpf_top with X and Y brought out as pins and held (lpf_open, made from lpf_top.spice by the bench), for each node's capacitance at 250 MHz and conductance at 10 MHz, and the follower's gain, pole and high-pass corner.
+
+The model's cutoff is then measured in Icarus by bisection, and trim_sar trims the model through the same tester as the controller's testbench (tb/trim_tester.sv).
 
 ## Notes on the measurements
 
