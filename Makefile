@@ -80,7 +80,13 @@ model-params:
 	sed -i '1a # Copied from the model bench at tt by `make model-params`, for the controller'"'"'s testbench.' model/params_tt.txt
 
 # Records of the model too long for CI, written to doc/records whether they meet the limits or not.
-.PHONY: model-records
-model-records:
+.PHONY: model-records model-hd3
+model-records: layout
 	-$(PYTHON) model/records.py calibration --out doc/records/model-calibration.md
 	-$(PYTHON) model/records.py grid --out doc/records/model-grid.md
+	-$(MAKE) model-hd3
+
+# HD3 against amplitude: the model's cubic term fitted to the transistors at each corner, about 18 minutes
+# with the three corners at once.
+model-hd3: layout
+	$(PYTHON) model/records.py hd3 --out doc/records/model-hd3.md

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -362,7 +363,21 @@ def model_code(params, folder):
 
 # BENCH
 
-def run(write_params):
+@dataclass
+class Calibration:
+    """What the transistor runs give the model: the code found, the parameters and the cutoff."""
+    includes: list
+    search: object
+    values: dict
+    checks: dict
+    gm: dict
+    go: dict
+    params: Path
+    note: str
+    fc_transistors: float
+
+
+def bench_folder():
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
@@ -376,7 +391,11 @@ def run(write_params):
     data.mkdir(exist_ok=True)
     for old in data.iterdir():
         old.unlink()
+    return header, netlist, folder, data
 
+
+def calibrate(header, netlist, folder, data):
+    """The transistor search, the unit table, the node admittances and the follower at the code found."""
     netlist_text = netlist.read_text()
     added = files_to_add(netlist_text, [ROOT / "spice" / "lpf_core.spice", ROOT / "spice" / "lpf_top.spice",
                                         ROOT / "spice" / "gm_cell.spice"])
@@ -410,6 +429,15 @@ def run(write_params):
             f"nodes and follower at code {search.code}")
     params = folder / "params.txt"
     params.write_text(parameter_text(values, gm, go, note))
+    return Calibration(includes=includes, search=search, values=values, checks=checks, gm=gm, go=go,
+                       params=params, note=note, fc_transistors=fc_transistors)
+
+
+def run(write_params):
+    header, netlist, folder, data = bench_folder()
+    found = calibrate(header, netlist, folder, data)
+    search, values, checks, params, note = found.search, found.values, found.checks, found.params, found.note
+    fc_transistors = found.fc_transistors
     if write_params:
         write_params.write_text(params.read_text())
 

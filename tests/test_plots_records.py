@@ -43,3 +43,23 @@ def test_numbers_garbled_and_missing(tmp_path):
         plots.numbers(tmp_path / "none", 2)
     path.write_text("1e6 2e-9\n")
     assert plots.noise_density(path) == ([1.0], [2.0])
+
+
+# HD3 RECORD
+
+HD3_CASES = Path(__file__).resolve().parent / "cases" / "model_hd3"
+
+
+def test_read_hd3_log():
+    found = records.read_hd3_log((HD3_CASES / "hd3.log").read_text())
+    assert (found["code"], found["found"], found["k3"], found["floor"]) == (7, True, 0.289524, -78.53)
+    assert found["rows"][1] == (0.1, -74.645, -73.481)
+    assert found["rows"][0] == (0.05, None, -77.065)
+    assert len(found["rows"]) == 9
+
+
+def test_read_hd3_log_garbled():
+    with pytest.raises(records.RecordError):
+        records.read_hd3_log((HD3_CASES / "hd3_garbled.log").read_text())
+    with pytest.raises(records.RecordError):
+        records.read_hd3_log("transistor search: code 7, found\n")

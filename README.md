@@ -103,7 +103,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make rtl` | the controller's testbench in Icarus into build/rtl |
 | `make cosim` | compiles trim_sar with the cosim tester for d_cosim into build/cosim (the signoff target depends on it) |
 | `make model-params` | the model's parameters at tt (model/params_tt.txt), which the controller's testbench reads |
-| `make model-records` | records of the model too long for CI, written to doc/records whether met or not |
+| `make model-records` | records of the model too long for CI, written to doc/records whether met or not: the calibration over gm draws, the corner and temperature grid, and HD3 against amplitude |
+| `make model-hd3` | HD3 against amplitude (model/hd3.toml), the model's cubic term fitted to the transistors at each corner, into doc/records/model-hd3.md |
 
 `.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit b099238 with an empty HOME it took 20.0 minutes on 8 cores and gave the same figures as the run above: signoff/filter.toml about 20 minutes (its spec check 1173 s, the planted fault 30 s), signoff/lpf_core.toml about 10 s, and the unit tests, layouts and rule check under a minute.
 
@@ -136,6 +137,8 @@ model/lpf_model.sv solves the two integrators in real numbers with a fixed 10 ps
 - lpf_top with X and Y brought out as pins and held (lpf_open, made from lpf_top.spice by the bench), for each node's capacitance at 250 MHz and conductance at 10 MHz, and the follower's gain, pole and high-pass corner.
 
 The model's cutoff is then measured in Icarus by bisection, and trim_sar trims the model through the same tester as the controller's testbench (tb/trim_tester.sv).
+
+The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a configuration of one command bench outside CI (`make model-hd3`): at each corner the bench calibrates the model as above, runs the transistor filter at the code found at 100, 200 and 400 mVpp and 10 MHz, fits k3 to the HD3 at 100 and 400 mVpp, and sweeps the model over amplitude (model/measure_hd3.sv). The fit leaves out 200 mVpp, the specification's condition, so the model's error there tests the cubic law.
 
 ## Notes on the measurements
 
