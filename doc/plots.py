@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves from the folders of one signoff run (build/signoff/filter/spec)."""
+"""Draws the datasheet's curves from one signoff run (build/signoff/filter/spec) and the HD3 record."""
 import argparse
 import math
 import re
@@ -59,6 +59,25 @@ def cutoff_table(path):
     return [int(code) for code, _, _ in rows], [float(fc) for _, fc, _ in rows]
 
 
+def hd3_record(path):
+    """HD3 against amplitude from the record that `make model-hd3` writes: {corner: [(mVpp, transistors, model)]}."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = {}
+    for section in re.split(r"(?m)^## ", path.read_text())[1:]:
+        corner = section.split("\n", 1)[0].strip()
+        rows = []
+        for amplitude, transistors, model in re.findall(
+                r"(?m)^\| (\d+) mVpp \| (?:(-?[0-9.]+) dBc)? \| (-?[0-9.]+) dBc \|$", section):
+            rows.append((float(amplitude), float(transistors) if transistors else None, float(model)))
+        if corner in CORNERS and rows:
+            found[corner] = rows
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise PlotError(f"{path} gives no HD3 table for {', '.join(missing)}")
+    return found
+
+
 def noise_density(path):
     rows = numbers(path, 2)
     return [row[0] / 1e6 for row in rows], [row[1] * 1e9 for row in rows]
@@ -82,7 +101,7 @@ def save(plot, path):
     plot.clf()
 
 
-def draw(run, out):
+def draw(run, out, hd3_path):
     out.mkdir(parents=True, exist_ok=True)
 
     plot, axes = figure()
@@ -119,14 +138,28 @@ def draw(run, out):
     axes.legend(fontsize=7, ncol=2)
     save(plot, out / "noise.png")
 
+    plot, axes = figure()
+    for corner, rows in hd3_record(hd3_path).items():
+        axes.plot([row[0] for row in rows], [row[2] for row in rows], color=COLOURS[corner],
+                  label=f"{corner}, model")
+        measured = [row for row in rows if row[1] is not None]
+        axes.plot([row[0] for row in measured], [row[1] for row in measured], "o", color=COLOURS[corner],
+                  label=f"{corner}, transistors")
+    axes.plot([200], [-32], "kv", label="limit at 200 mVpp")
+    axes.set_xlabel("input amplitude (mVpp differential)")
+    axes.set_ylabel("HD3 at 10 MHz (dBc)")
+    axes.legend(fontsize=7, ncol=2)
+    save(plot, out / "hd3.png")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, nargs="?", default=Path("build/signoff/filter/spec"))
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--hd3", type=Path, default=Path("doc/records/model-hd3.md"))
     args = parser.parse_args(argv)
     try:
-        draw(args.run, args.out)
+        draw(args.run, args.out, args.hd3)
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

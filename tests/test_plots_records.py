@@ -63,3 +63,19 @@ def test_read_hd3_log_garbled():
         records.read_hd3_log((HD3_CASES / "hd3_garbled.log").read_text())
     with pytest.raises(records.RecordError):
         records.read_hd3_log("transistor search: code 7, found\n")
+
+
+def test_hd3_record(tmp_path):
+    text = ["# HD3 against amplitude from the model", "", "Written for the tests of doc/plots.py.", ""]
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        text += [f"## {corner}", "", "Code 7, k3 = 0.29 1/V^2.", "", "| Amplitude | Transistors | Model |",
+                 "|---|---|---|", "| 50 mVpp |  | -77.07 dBc |", "| 100 mVpp | -74.64 dBc | -73.48 dBc |", ""]
+    path = tmp_path / "model-hd3.md"
+    path.write_text("\n".join(text))
+    found = plots.hd3_record(path)
+    assert found["ss_cold"] == [(50.0, None, -77.07), (100.0, -74.64, -73.48)]
+    path.write_text("\n".join(text).replace("## ff_hot", "## ff_cold"))
+    with pytest.raises(plots.PlotError):
+        plots.hd3_record(path)
+    with pytest.raises(plots.PlotError):
+        plots.hd3_record(tmp_path / "none.md")

@@ -93,7 +93,7 @@ Drawn core, 84.85 by 47.4 um (layout/lpf_core.tcl):
 
 ## What was not run
 
-- HD3 against amplitude: the hd3 bench runs at 200 mVpp differential only, and the model's nonlinearity is not fitted yet (k3 = 0 in the model), so no curve of HD3 against amplitude is given. It stands in signoff/pending.
+- HD3 against amplitude on transistors: the hd3 bench in CI runs at 200 mVpp only, and the record runs the transistors at 100, 200 and 400 mVpp; the curve between them is the model's.
 - Noise is from .noise on the linearised circuit. ngspice has no periodic noise analysis.
 - The buffer, the CMFBs and the DAC are schematics with estimated wire loads. Only lpf_core is drawn and extracted.
 - The controller is not drawn into the macro. Its OpenROAD run is a block of its own, and its placement beside the analog core and the clock's route from the tester are not analysed.
