@@ -10,8 +10,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import (CODES, MeasurementError, fc_from_response, compare_at, files_to_add, ngspice_failure,  # noqa: E402
-                  sar_search, subcircuits)
+from trim import (CODES, MeasurementError, code_alters, fc_from_response, compare_at, files_to_add,  # noqa: E402
+                  ngspice_failure, sar_search, subcircuits)
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW_HZ = 10e6
@@ -73,8 +73,7 @@ def code_deck(includes, data):
         "",
         ".control",
         f"foreach code {' '.join(map(str, CODES))}",
-        "  alterparam code=$code",
-        "  reset",
+        *code_alters("$code"),
         f"  ac lin 3 {LOW_HZ:g} {TEST_HZ:g}",
         "  let gain = (v(outp)-v(outn))/(v(inp)-v(inn))",
         "  let transfer = -(i(vuoutp)-i(vuoutn))",
@@ -142,26 +141,33 @@ def node_deck(includes, data, code, bias):
         "",
         ".save v(outp) v(outn) vhxp#branch vhxn#branch vhyp#branch vhyn#branch",
         "",
+        "* With X and Y held, gmin stepping fails at every operating point and source stepping finds it, so",
+        "* gmin stepping is skipped: admittances within 1e-4 of those with it, in a quarter of the time (tt).",
+        ".option gminsteps=0",
+        "",
         ".control",
-        "alterparam ain=1",
-        "reset",
+        "* The drives are altered in place, not through alterparam and a reset that reads the circuit again.",
+        "alter @vinp[acmag]=0.5",
+        "alter @vinn[acmag]=-0.5",
         f"ac lin 3 {LOW_HZ:g} {TEST_HZ:g}",
         "let into_x = -(i(vhxp)-i(vhxn))",
         f"wrdata {data}/drive_in into_x",
         "destroy",
         "",
-        "alterparam ain=0",
-        "alterparam ax=1",
-        "reset",
+        "alter @vinp[acmag]=0",
+        "alter @vinn[acmag]=0",
+        "alter @vhxp[acmag]=0.5",
+        "alter @vhxn[acmag]=-0.5",
         f"ac lin 3 {LOW_HZ:g} {TEST_HZ:g}",
         "let into_x = -(i(vhxp)-i(vhxn))",
         "let into_y = -(i(vhyp)-i(vhyn))",
         f"wrdata {data}/drive_x into_x into_y",
         "destroy",
         "",
-        "alterparam ax=0",
-        "alterparam ay=1",
-        "reset",
+        "alter @vhxp[acmag]=0",
+        "alter @vhxn[acmag]=0",
+        "alter @vhyp[acmag]=0.5",
+        "alter @vhyn[acmag]=-0.5",
         f"ac lin 3 {LOW_HZ:g} {TEST_HZ:g}",
         "let into_x = -(i(vhxp)-i(vhxn))",
         "let into_y = -(i(vhyp)-i(vhyn))",

@@ -9,8 +9,18 @@ set trim_found=1
 foreach trim_weight 16 8 4 2 1
   let trim_try=$trim_code+$trim_weight
   set trim_try="$&trim_try"
-  alterparam code=$trim_try
-  reset
+  * The code pins' sources are altered in place: alterparam would need a reset, which reads the whole
+  * circuit and the kit's models again for each comparison, and gives the same operating point.
+  let trim_bit=floor($trim_try/16)-2*floor($trim_try/32)
+  alter @ecode4[gain]=trim_bit
+  let trim_bit=floor($trim_try/8)-2*floor($trim_try/16)
+  alter @ecode3[gain]=trim_bit
+  let trim_bit=floor($trim_try/4)-2*floor($trim_try/8)
+  alter @ecode2[gain]=trim_bit
+  let trim_bit=floor($trim_try/2)-2*floor($trim_try/4)
+  alter @ecode1[gain]=trim_bit
+  let trim_bit=floor($trim_try/1)-2*floor($trim_try/2)
+  alter @ecode0[gain]=trim_bit
 
   * ngspice returns a single point for "ac lin 2", so three are run and the middle one is not used.
   ac lin 3 10meg 250meg
@@ -38,8 +48,16 @@ foreach trim_offset 0 1
   if ($trim_try gt 31)
     set trim_found=0
   else
-    alterparam code=$trim_try
-    reset
+    let trim_bit=floor($trim_try/16)-2*floor($trim_try/32)
+    alter @ecode4[gain]=trim_bit
+    let trim_bit=floor($trim_try/8)-2*floor($trim_try/16)
+    alter @ecode3[gain]=trim_bit
+    let trim_bit=floor($trim_try/4)-2*floor($trim_try/8)
+    alter @ecode2[gain]=trim_bit
+    let trim_bit=floor($trim_try/2)-2*floor($trim_try/4)
+    alter @ecode1[gain]=trim_bit
+    let trim_bit=floor($trim_try/1)-2*floor($trim_try/2)
+    alter @ecode0[gain]=trim_bit
     ac lin 3 10meg 250meg
     let trim_gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
     let trim_above = trim_gain[2] gt (trim_gain[0] - 3)

@@ -33,7 +33,9 @@ foreach code 0 31
     alterparam code=$code
     alterparam latched=$start
     reset
-    tran 100p 1.2u
+    * A 250 ps step limit gives the settling times of a 100 ps limit to four digits (tt, both
+    * temperatures, `signoff sim` of each) in half the time.
+    tran 250p 1.2u
 
     * The clock starts when vdd reaches 90 %, or at the release.
     meas tran vfinal find v(vdd) at=1.2u

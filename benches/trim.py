@@ -150,14 +150,26 @@ def ngspice_failure(text):
     return found.group(0).strip() if found else None
 
 
+def code_alters(code, indent="  "):
+    """Control lines that set the fixture's code pins (ecode4..ecode0 in drive.spice) to code, a number or a
+    $variable. The sources are altered in place: alterparam needs a reset, which reads the whole circuit
+    and the kit's models again, about 1.6 s a code, and gives the same operating point and response."""
+    lines = []
+    for bit in range(4, -1, -1):
+        weight = 2 ** bit
+        lines += [f"{indent}let code_bit=floor({code}/{weight})-2*floor({code}/{2 * weight})",
+                  f"{indent}alter @ecode{bit}[gain]=code_bit"]
+    return lines
+
+
 def sweep_deck(title, includes, data_folder):
     lines = [f"* {title}"]
     lines += [f'.include "{path}"' for path in includes]
     lines += ["vsup vdd 0 {vdd}", ".save v(inp) v(inn) v(outp) v(outn)", "", ".control"]
+    # 100 points a decade put the cutoff within 0.02 % of a sweep at 400 (tt, all 32 codes).
     lines += [f"foreach code {' '.join(map(str, CODES))}",
-              "  alterparam code=$code",
-              "  reset",
-              "  ac dec 400 1meg 2g",
+              *code_alters("$code"),
+              "  ac dec 100 1meg 1g",
               "  let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))",
               f"  wrdata {data_folder}/gain_$code gain",
               "  destroy",

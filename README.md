@@ -147,6 +147,7 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 - rppd resistors make noise in .noise. In a .noise run of one 118.5 kOhm rppd alone at tt, done by hand, it gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias and the averagers' resistors.
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
+- The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
 - The own rule rows of the core get no value from signoff, which takes no figure from a command that reads no netlist. `make layout-rules` runs the same script on the same GDS in `make test` and fails on a broken rule (see signoff/pending).
 
 ## Departures from the plan

@@ -83,6 +83,10 @@ Cutoff against code at both temperature ends of every corner (extracted, trim be
 
 ![fc against code](plots/fc_code.png)
 
+HD3 at 10 MHz against the differential input amplitude after trim (extracted transistors at 100, 200 and 400 mVpp as points, the model with its cubic term fitted at 100 and 400 mVpp as lines; doc/records/model-hd3.md, `make model-hd3` on commit db4a21d). The model's curve below about 100 mVpp is its floor, the start's tail in the measuring window (-77 to -81 dBc with k3 = 0):
+
+![HD3 against amplitude](plots/hd3.png)
+
 Output noise density, differential, at the trimmed code (extracted, noise bench, .noise; ngspice's devices are silent in transient, so no transient noise was run):
 
 ![noise](plots/noise.png)
