@@ -148,7 +148,7 @@ def draw(run, out, hd3_path):
     axes.plot([200], [-32], "kv", label="limit at 200 mVpp")
     axes.set_xlabel("input amplitude (mVpp differential)")
     axes.set_ylabel("HD3 at 10 MHz (dBc)")
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=7, ncol=2, loc="lower right")
     save(plot, out / "hd3.png")
 
 

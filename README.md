@@ -48,23 +48,30 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 
 ## Results
 
-Every figure below is from `make signoff` on commit 14c6a68 (2026-12-24), with lpf_core drawn and extracted by Magic (capacitance only) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. Mismatch uses ten fixed seeds, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking.
+Every figure below is from the clean-clone `.ci/run` of commit 693e18b (2026-12-24; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
 
 | Row | Limit | Worst, extracted | Where | Range over the run | Margin |
 |---|---|---|---|---|---|
 | Cutoff after trim, tt | 237.5 to 262.5 MHz | 246.7 MHz | tt | | 9.2 MHz |
 | Cutoff after trim | 237.5 to 262.5 MHz | 244.8 MHz | ff_hot, -40 C | 244.8 to 249.0 MHz | 7.3 MHz |
-| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 244.5 MHz | tt, sample 9 | 244.5 to 249.4 MHz | 7.0 MHz |
+| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 244.5 MHz | tt, sample 9 | 244.5 to 249.3 MHz | 7.0 MHz |
 | Trim code found | found | found | every corner and sample | | |
-| Largest step between codes | 4 % | 3.25 % | ff_hot, -40 C | 2.95 to 3.25 % (mismatch up to 3.34 %) | 0.66 % |
+| Largest step between codes | 4 % | 3.24 % | ff_hot, -40 C | 2.96 to 3.24 % (mismatch up to 3.34 %) | 0.66 % |
 | Gain at 10 MHz | -1 to +1 dB | +0.42 dB | ss_cold, -40 C | -0.38 to +0.42 dB | 0.58 dB |
 | Gain at 10 MHz, mismatch | -1 to +1 dB | +0.65 dB | ss_cold, sample 6 | -0.51 to +0.65 dB | 0.35 dB |
 | Passband peaking | 1 dB | 0.44 dB | ff_hot, -40 C | 0.14 to 0.44 dB (mismatch up to 0.42 dB) | 0.56 dB |
-| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -57.4 dBc | ff_hot, -40 C | -68.9 to -57.4 dBc | 25.4 dB |
+| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -57.4 dBc | ff_hot, -40 C | -69.0 to -57.4 dBc | 25.4 dB |
 | Output noise, 1 to 500 MHz | 450 uV | 360 uV | ff_hot, 85 C | 289 to 360 uV | 90 uV |
 | Power at typical | 5 mW | 3.46 mW | tt | | 1.54 mW |
 | Common-mode phase margin | 45 deg | 65.4 deg | ff_hot, -40 C, Y loop | 65.4 to 106.2 deg | 20.4 deg |
 | Common-mode settling | 1 us | 0.28 us | ss_cold, -40 C | 0.09 to 0.28 us | 0.72 us |
+| Trim in the loop: cutoff at the code reached | 237.5 to 262.5 MHz | 246.7 MHz | tt | 246.7 to 248.8 MHz (codes 7, 15, 4) | 9.2 MHz |
+| Trim in the loop: done without fail | done | done | every corner | trim 3.17 to 3.31 us | |
+| Model cutoff against the transistors | 3 % | 0.64 % | ss_cold | 0.10 to 0.64 % | 2.36 % |
+| Model trim code against the transistors | 1 step | 1 step | ss_cold (14 against 15) | 0 to 1 step | 0 |
+| Controller bench: failures, unknown outputs after reset, scaled-gm code error | 0 each | 0 each | Icarus | | |
+| Controller bench: missing and garbled answers flagged | flagged | flagged | Icarus | | |
+| trim_sar routed: violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 14.51 ns, 0.124 ns | slow and fast | | |
 | High-pass corner (project row) | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz | 0.20 MHz |
 
 Stretch rows: the cutoff after trim is within 3 % at every corner (244.8 MHz worst), and HD3 meets -38 dBc everywhere (-57.4 dBc worst). Every loop's least distance from -1 is 0.69 or more (Y loop at ff, -40 C).
@@ -75,13 +82,13 @@ The trim codes, the untrimmed spread and the drift with the 27 C code frozen, fr
 |---|---|---|---|---|
 | tt, 27 C | 7 | 271.9 MHz | 205.2 / 345.8 MHz | |
 | tt, -40 C | 8 | 267.0 MHz | 199.5 / 345.1 MHz | -2.2 % |
-| tt, 85 C | 9 | 262.6 MHz | 200.5 / 328.4 MHz | -3.0 % |
+| tt, 85 C | 9 | 262.6 MHz | 200.5 / 328.3 MHz | -3.0 % |
 | ss_cold, -40 C | 15 | 236.7 MHz | 178.3 / 301.7 MHz | -1.6 % |
 | ss_cold, 85 C | 17 | 232.7 MHz | 180.0 / 276.8 MHz | -3.8 % |
 | ff_hot, -40 C | 3 | 299.7 MHz | 223.6 / 388.4 MHz | -2.0 % |
-| ff_hot, 85 C | 4 | 291.5 MHz | 223.2 / 366.2 MHz | -2.9 % |
+| ff_hot, 85 C | 4 | 291.5 MHz | 223.1 / 366.2 MHz | -2.9 % |
 
-The range is centred on the extracted core: code 31 at ss, 85 C reaches 10.7 % above 250 MHz, and code 0 at ff, -40 C sits 11.8 % below it. The nominal code at tt, 27 C is 7.
+The range is centred on the extracted core: code 31 at ss, 85 C reaches 276.8 MHz, 10.7 % above 250 MHz, and code 0 at ff, -40 C reaches 223.6 MHz, 10.6 % below it. The nominal code at tt, 27 C is 7.
 
 ## Drawn core
 
@@ -106,7 +113,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make model-records` | records of the model too long for CI, written to doc/records whether met or not: the calibration over gm draws, the corner and temperature grid, and HD3 against amplitude |
 | `make model-hd3` | HD3 against amplitude (model/hd3.toml), the model's cubic term fitted to the transistors at each corner, into doc/records/model-hd3.md |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit b099238 with an empty HOME it took 20.0 minutes on 8 cores and gave the same figures as the run above: signoff/filter.toml about 20 minutes (its spec check 1173 s, the planted fault 30 s), signoff/lpf_core.toml about 10 s, and the unit tests, layouts and rule check under a minute.
+`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 693e18b with an empty HOME it took 27.5 minutes (1650 s) on 8 cores, and gave the figures above: signoff/filter.toml 26.3 minutes (its spec check 1399 s with the model, controller, trim-in-the-loop and flow benches among the others, its three planted faults 178 s), signoff/lpf_core.toml about 15 s, and the unit tests (49 s), layouts, rule check and the d_cosim build about 1 minute together with the Python packages. The previous run of the same configurations, on commit bea9188, took 40.2 minutes; the benches' code pins are now set with `alter` and two step limits were relaxed where the figures do not move (see Notes on the measurements).
 
 ## Benches
 
@@ -125,7 +132,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | rules (signoff/lpf_core.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
 | model (benches/model.py) | fc_error_pct and code_difference: the model, with its parameters from this run's block simulations, against the transistors at the same corner (below) |
 | rtl (benches/rtl.py) | failures, reset_unknown_outputs, scaled_gm_code_error, missing_flagged, garbled_flagged from tb/trim_sar_tb.sv around the model, no corners |
-| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached |
+| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached. A corner takes about 11.5 minutes in CI beside the other benches (the CI run of 693e18b) and 7.5 to 8 minutes alone (`signoff sim` of each corner) |
 | flow (benches/flow.py) | route_violations, setup_slack_ns and hold_slack_ns, worst of the slow and fast corners with a 5 % derate, from the stock flow's reports, no corners |
 
 ## The model and its bench
@@ -148,6 +155,7 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
 - The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
+- The startup bench's transient runs with a 250 ps step limit and the hd3 bench's with 100 ps. At tt, with both temperature ends, the settling times matched those with 100 ps to four digits and HD3 matched that with 50 ps within 0.01 dB, each from its own `signoff sim` run.
 - The own rule rows of the core get no value from signoff, which takes no figure from a command that reads no netlist. `make layout-rules` runs the same script on the same GDS in `make test` and fails on a broken rule (see signoff/pending).
 
 ## Departures from the plan
