@@ -11,19 +11,7 @@ vsup vdd 0 {vdd}
 .param vamp=0.2
 .param fin=10meg
 
-* FOURIER PRODUCTS
-* The correlators multiply the differential output by the first and third harmonics. Integrated over
-* whole periods, they give the harmonic amplitudes without a window.
-bout out 0 v=v(outp)-v(outn)
-bs1 s1 0 v=v(out)*sin(2*pi*fin*time)
-bc1 c1 0 v=v(out)*cos(2*pi*fin*time)
-bs3 s3 0 v=v(out)*sin(6*pi*fin*time)
-bc3 c3 0 v=v(out)*cos(6*pi*fin*time)
-rs1 s1 0 1meg
-rc1 c1 0 1meg
-rs3 s3 0 1meg
-rc3 c3 0 1meg
-rout out 0 1meg
+.include fourier.spice
 
 .include search.spice
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import (CODES, MeasurementError, code_alters, fc_from_response, compare_at, files_to_add,  # noqa: E402
-                  ngspice_failure, sar_search, subcircuits)
+                  ngspice_failure, print_figures, sar_search, subcircuits)
 
 ROOT = Path(__file__).resolve().parent.parent
 LOW_HZ = 10e6
@@ -328,19 +328,29 @@ def parameter_text(values, gm, go, note):
 
 # MODEL IN ICARUS
 
-def run_icarus(sources, top, arguments, folder, name):
-    binary = folder / f"{name}.vvp"
-    log = folder / f"{name}.log"
+def compile_icarus(sources, top, binary):
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary),
                                *[str(ROOT / source) for source in sources]],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise MeasurementError(f"iverilog failed on {top}: {compiled.stderr.strip()}")
+    return binary
+
+
+def run_vvp(binary, arguments, folder=None, log=None):
+    """Runs a compiled bench; a non-zero exit or a FATAL or ERROR line fails."""
     ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, cwd=folder)
-    log.write_text(ran.stdout + ran.stderr)
-    if ran.returncode or re.search(r"(?im)^(FATAL|ERROR)", ran.stdout + ran.stderr):
-        raise MeasurementError(f"vvp failed in {top}; see {log}")
+    text = ran.stdout + ran.stderr
+    if log:
+        log.write_text(text)
+    if ran.returncode or re.search(r"(?im)^(FATAL|ERROR)", text):
+        raise MeasurementError(f"vvp failed in {binary.stem}: " + (f"see {log}" if log else text.strip()[-300:]))
     return ran.stdout
+
+
+def run_icarus(sources, top, arguments, folder, name):
+    binary = compile_icarus(sources, top, folder / f"{name}.vvp")
+    return run_vvp(binary, arguments, folder, folder / f"{name}.log")
 
 
 def printed(text, name, where):
@@ -477,8 +487,7 @@ def main(argv=None):
     except (MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value if isinstance(value, int) else format(value + 0.0, '.6g')}")
+    print_figures(figures)
     return 0
 
 

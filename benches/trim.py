@@ -150,6 +150,12 @@ def ngspice_failure(text):
     return found.group(0).strip() if found else None
 
 
+def print_figures(figures):
+    """Each figure as "name = value", the form that signoff reads: integers as they are, others to 6 digits."""
+    for name, value in figures.items():
+        print(f"{name} = {value if isinstance(value, int) else format(value + 0.0, '.6g')}")
+
+
 def code_alters(code, indent="  "):
     """Control lines that set the fixture's code pins (ecode4..ecode0 in drive.spice) to code, a number or a
     $variable. The sources are altered in place: alterparam needs a reset, which reads the whole circuit
@@ -324,8 +330,7 @@ def main(argv=None):
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value if isinstance(value, int) else format(value + 0.0, '.6g')}")
+    print_figures(figures)
     return 0
 
 

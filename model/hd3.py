@@ -10,7 +10,6 @@ a check of the cubic law.
 import argparse
 import math
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,21 +32,9 @@ FIT_TOLERANCE_DB = 0.01
 def transistor_deck(includes, code, amplitudes):
     """The transistor filter at one code, HD3 at 10 MHz at each amplitude, as the hd3 bench measures it."""
     lines = ["* model_hd3 bench, transistor HD3 at 10 MHz at several amplitudes"]
-    lines += [f'.include "{path}"' for path in includes]
+    lines += [f'.include "{path}"' for path in [*includes, ROOT / "benches" / "fourier.spice"]]
     lines += [
         "vsup vdd 0 {vdd}",
-        "",
-        "* FOURIER PRODUCTS, as in the hd3 bench",
-        "bout out 0 v=v(outp)-v(outn)",
-        "bs1 s1 0 v=v(out)*sin(2*pi*fin*time)",
-        "bc1 c1 0 v=v(out)*cos(2*pi*fin*time)",
-        "bs3 s3 0 v=v(out)*sin(6*pi*fin*time)",
-        "bc3 c3 0 v=v(out)*cos(6*pi*fin*time)",
-        "rs1 s1 0 1meg",
-        "rc1 c1 0 1meg",
-        "rs3 s3 0 1meg",
-        "rc3 c3 0 1meg",
-        "rout out 0 1meg",
         "",
         ".control",
         f"alterparam code={code}",
@@ -98,11 +85,8 @@ def with_k3(params, k3, path):
 
 
 def model_hd3(binary, params, code, vamp, folder):
-    ran = subprocess.run(["vvp", "-n", str(binary), f"+params={params}", f"+code={code}", f"+vamp={vamp:g}"],
-                         capture_output=True, text=True, cwd=folder)
-    if ran.returncode or re.search(r"(?im)^(FATAL|ERROR)", ran.stdout + ran.stderr):
-        raise MeasurementError(f"measure_hd3 failed at {vamp:g} Vpp: {(ran.stdout + ran.stderr).strip()[-300:]}")
-    return model.printed(ran.stdout, "hd3_dbc", "measure_hd3")
+    text = model.run_vvp(binary, [f"+params={params}", f"+code={code}", f"+vamp={vamp:g}"], folder)
+    return model.printed(text, "hd3_dbc", "measure_hd3")
 
 
 def fit_k3(hd3_at, targets, start=START_K3, rounds=FIT_ROUNDS, tolerance=FIT_TOLERANCE_DB):
@@ -143,11 +127,7 @@ def run():
     model.run_ngspice(folder / "transistor_hd3.sp", transistor_deck(found.includes, code, amplitudes), folder)
     transistors = read_transistor_hd3(run_log, amplitudes)
 
-    binary = folder / "measure_hd3.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "measure_hd3", "-o", str(binary),
-                               *[str(ROOT / source) for source in HD3_SOURCES]], capture_output=True, text=True)
-    if compiled.returncode:
-        raise MeasurementError(f"iverilog failed on measure_hd3: {compiled.stderr.strip()}")
+    binary = model.compile_icarus(HD3_SOURCES, "measure_hd3", folder / "measure_hd3.vvp")
 
     trial = folder / "params_trial.txt"
 
@@ -185,8 +165,7 @@ def main(argv=None):
     except (MeasurementError, OSError) as error:
         print(f"model_hd3: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    model.print_figures(figures)
     return 0
 
 

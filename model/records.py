@@ -12,8 +12,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TRIM_SOURCES = ["model/lpf_model.sv", "rtl/trim_sar.sv", "tb/trim_tester.sv", "model/model_trim.sv"]
-FC_SOURCES = ["model/lpf_model.sv", "model/measure_fc.sv"]
+sys.path.insert(0, str(ROOT / "benches"))
+from model import MODEL_SOURCES, TRIM_SOURCES, compile_icarus, printed, run_vvp  # noqa: E402
+from trim import MeasurementError  # noqa: E402
+
 GRID = [(corner, temp) for corner in ("tt", "ss_cold", "ff_hot") for temp in (-40, 85)]
 
 
@@ -29,35 +31,13 @@ def revision():
     return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
-def printed(text, name):
-    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
-    if len(found) != 1:
-        raise RecordError(f"{name} printed {len(found)} times")
-    return float(found[0])
-
-
-def compile_top(sources, top, folder):
-    binary = folder / f"{top}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *[str(ROOT / s) for s in sources]],
-                          capture_output=True, text=True)
-    if done.returncode:
-        raise RecordError(f"iverilog failed on {top}: {done.stderr.strip()}")
-    return binary
-
-
-def vvp(binary, arguments):
-    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
-    if done.returncode or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
-        raise RecordError(f"{binary.name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return done.stdout
-
-
 # CALIBRATION
 
 def one_draw(trim_binary, fc_binary, params, scale):
-    text = vvp(trim_binary, [f"+params={params}", f"+gm_scale={scale:.6f}"])
-    code, done, fail = int(printed(text, "code")), int(printed(text, "done")), int(printed(text, "fail"))
-    fc = printed(vvp(fc_binary, [f"+params={params}", f"+code={code}", f"+gm_scale={scale:.6f}"]), "fc_hz")
+    text = run_vvp(trim_binary, [f"+params={params}", f"+gm_scale={scale:.6f}"])
+    code, done, fail = (int(printed(text, name, "model_trim")) for name in ("code", "done", "fail"))
+    fc = printed(run_vvp(fc_binary, [f"+params={params}", f"+code={code}", f"+gm_scale={scale:.6f}"]), "fc_hz",
+                 "measure_fc")
     return scale, code, done, fail, fc
 
 
@@ -66,8 +46,8 @@ def calibration(params, draws, sigma, seed, jobs, out):
     scales = [math.exp(generator.gauss(0.0, sigma)) for _ in range(draws)]
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        trim_binary = compile_top(TRIM_SOURCES, "model_trim", folder)
-        fc_binary = compile_top(FC_SOURCES, "measure_fc", folder)
+        trim_binary = compile_icarus(TRIM_SOURCES, "model_trim", folder / "model_trim.vvp")
+        fc_binary = compile_icarus(MODEL_SOURCES, "measure_fc", folder / "measure_fc.vvp")
         with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
             results = list(pool.map(lambda scale: one_draw(trim_binary, fc_binary, params, scale), scales))
 
@@ -238,7 +218,7 @@ def main(argv=None):
             met = grid(args.out, args.jobs)
         else:
             met = hd3(args.out, args.jobs)
-    except (RecordError, OSError) as error:
+    except (RecordError, MeasurementError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     print(f"{args.out}: {'met' if met else 'missed'}")

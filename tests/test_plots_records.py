@@ -6,21 +6,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "model"))
+import plots  # noqa: E402
 import records  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "plots"
-
-
-def test_records_printed():
-    assert records.printed("code = 7\nfc_hz = 2.5e8\n", "fc_hz") == 2.5e8
-    with pytest.raises(records.RecordError):
-        records.printed("fc_hz = 1\nfc_hz = 2\n", "fc_hz")
-    with pytest.raises(records.RecordError):
-        records.printed("code = 7\n", "fc_hz")
-
-
-sys.path.insert(0, str(ROOT / "doc"))
-import plots  # noqa: E402
 
 
 def test_cutoff_table_reads_the_first_table():
