@@ -113,7 +113,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make model-records` | records of the model too long for CI, written to doc/records whether met or not: the calibration over gm draws, the corner and temperature grid, and HD3 against amplitude |
 | `make model-hd3` | HD3 against amplitude (model/hd3.toml), the model's cubic term fitted to the transistors at each corner, into doc/records/model-hd3.md |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 693e18b with an empty HOME it took 27.5 minutes (1650 s) on 8 cores, and gave the figures above: signoff/filter.toml 26.3 minutes (its spec check 1399 s with the model, controller, trim-in-the-loop and flow benches among the others, its three planted faults 178 s), signoff/lpf_core.toml about 15 s, and the unit tests (49 s), layouts, rule check and the d_cosim build about 1 minute together with the Python packages. The previous run of the same configurations, on commit bea9188, took 40.2 minutes; the benches' code pins are now set with `alter` and two step limits were relaxed where the figures do not move (see Notes on the measurements).
+`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 693e18b with an empty HOME it took 27.5 minutes (1650 s) on 8 cores, and gave the figures above: signoff/filter.toml 26.3 minutes (its spec check 1399 s with the model, controller, trim-in-the-loop and flow benches among the others, its three planted faults 178 s), signoff/lpf_core.toml about 15 s, and the unit tests (49 s), layouts, rule check and the d_cosim build about 1 minute together with the Python packages. A later clean-clone run, of commit a59e10d (the bench helpers shared, no figure changed), exited 0 in 23.4 minutes (1402 s; the filter's spec check 1196 s, its faults 140 s) with the same worst figure on every row. The run of commit bea9188, before the benches were made faster, took 40.2 minutes; the benches' code pins are now set with `alter` and two step limits were relaxed where the figures do not move (see Notes on the measurements).
 
 ## Benches
 
