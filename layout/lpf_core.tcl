@@ -46,57 +46,19 @@ proc stack_to_top {x y} {
 }
 
 # UNIT ORDER
-# Interleave the transconductors along a half row, then swap pairs while
-# that brings each one's centroid nearer the half row's centre without
-# putting two units of one kind side by side.
-set kinds {gm1 gm2 gq gm3 ff}
-set columns 0
-foreach kind $kinds {incr columns $units($kind)}
-set order {}
-foreach kind $kinds {set placed($kind) 0}
-for {set i 0} {$i < $columns} {incr i} {
-    set best ""
-    foreach kind $kinds {
-        set deficit [expr {$units($kind) * ($i + 0.5) / $columns - $placed($kind)}]
-        if {$best eq "" || $deficit > $best_deficit + 1e-9} {
-            set best $kind
-            set best_deficit $deficit
-        }
-    }
-    lappend order $best
-    incr placed($best)
+# Columns of each half row from the centre outwards. Every kind's centroid
+# lies within a third of a column of the middle column (7), and no two units
+# of one kind stand side by side:
+#   gm1  columns 1 5 9 14   centroid 7.25
+#   gm2  columns 3 6 11     centroid 6.67
+#   gq   columns 2 7 12     centroid 7
+#   gm3  columns 0 8 13     centroid 7
+#   ff   columns 4 10       centroid 7
+set order {gm3 gm1 gq gm2 ff gm1 gm2 gq gm3 gm1 ff gm2 gq gm3 gm1}
+set columns [llength $order]
+foreach kind [array names units] {
+    if {[llength [lsearch -all $order $kind]] != $units($kind)} {error "unit order holds the wrong number of $kind"}
 }
-
-proc order_cost {order} {
-    set centre [expr {([llength $order] - 1) / 2.0}]
-    set cost 0.0
-    foreach kind [lsort -unique $order] {
-        set positions [lsearch -all $order $kind]
-        set sum 0
-        foreach p $positions {incr sum $p}
-        set cost [expr {$cost + pow(double($sum) / [llength $positions] - $centre, 2)}]
-    }
-    for {set i 1} {$i < [llength $order]} {incr i} {
-        if {[lindex $order $i] eq [lindex $order [expr {$i - 1}]]} {set cost [expr {$cost + 1}]}
-    }
-    return $cost
-}
-
-set improved 1
-while {$improved} {
-    set improved 0
-    for {set i 0} {$i < $columns} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < $columns} {incr j} {
-            if {[lindex $order $i] eq [lindex $order $j]} continue
-            set trial [lreplace [lreplace $order $i $i [lindex $order $j]] $j $j [lindex $order $i]]
-            if {[order_cost $trial] < [order_cost $order] - 1e-9} {
-                set order $trial
-                set improved 1
-            }
-        }
-    }
-}
-puts "unit order from the centre outwards: $order"
 
 # DEVICE CELLS
 # Each cell has its drain on Metal2 at the origin, its gate on Metal2 at
