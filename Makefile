@@ -53,14 +53,28 @@ crossings: layout
 	$(PYTHON) benches/blocks/crossings.py write build/crossings doc/crossings.md
 
 # Layouts drawn by the Magic scripts under layout/, written to build/layout: the ring test devices, the core and
-# the core with the kit's two-finger devices for comparison.
+# the core with the kit's two-finger devices for comparison. Each core's netlist for sign-off comes with it.
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-.PHONY: layout
-layout:
+.PHONY: layout draw extract
+layout: draw extract
+
+draw:
 	$(MAGIC) layout/ring_devices.tcl
 	$(MAGIC) layout/lpf_core.tcl
 	LPF_DEVICE=fingered $(MAGIC) layout/lpf_core.tcl
+
+# Magic's flat netlist of each core into build/magic, then the same netlist with every ring drain counted once
+# beside the core's GDS. Magic gives each gate of a ring half of the shared drain, so its own netlist holds
+# the drain twice. `-D extracted=` asks signoff for Magic's netlist in place of ours.
+extract: draw
+	signoff extract signoff/lpf_core.toml lpf_core -D extracted= --to build/magic/ring --out build/magic/ring-log
+	$(PYTHON) layout/ring_drains.py build/magic/ring/lpf_core.spice build/layout/lpf_core.gds build/layout/lpf_core.spice \
+	  --ring ring_nmos=sg13_lv_nmos --ring ring_pmos=sg13_lv_pmos
+	signoff extract signoff/lpf_core.toml lpf_core -D extracted= -D style=_fingered --to build/magic/fingered \
+	  --out build/magic/fingered-log
+	$(PYTHON) layout/ring_drains.py build/magic/fingered/lpf_core.spice build/layout/lpf_core_fingered.gds \
+	  build/layout/lpf_core_fingered.spice
 
 # The kit's stock OpenROAD flow on the trim controller, into build/flow.
 .PHONY: flow
