@@ -3,15 +3,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test unit layout-rules signoff typical
 
-# Unit tests of the project's own measurements, the layouts and our own rule check on the core, then
-# sign-off on every configuration.
-test: unit layout layout-rules signoff
+# Unit tests of the project's own measurements and the layouts, then sign-off on every configuration.
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# LU.b and the wide-line spaces on the drawn core. signoff takes no figure from a command that reads
-# no netlist, so this check stands in for the core's rule rows (see signoff/pending).
+# LU.b and the wide-line spaces on the drawn core, outside CI. The rules bench of signoff/filter.toml
+# judges the same figures.
 layout-rules: layout
 	$(PYTHON) layout/rules.py build/layout/lpf_core.gds --top lpf_core --check
 
