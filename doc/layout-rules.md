@@ -60,74 +60,23 @@ The script exits with 1, a message on stderr and nothing on stdout, when the GDS
 
 ## Sign-off entries
 
-These rows stand in `signoff/lpf_core.toml`. signoff gives them no value, because it takes no figure from a command bench that never reads $SIGNOFF_NETLIST, so they stand in signoff/pending with a reason that begins 'tool:'. `make layout-rules`, part of `make test`, runs the same script with `--check` on the same GDS and fails when a figure breaks its rule.
+The rows stand in `signoff/filter.toml`, in a section of their own, as a command bench with no cell and no corners. signoff takes no figure from a command bench of an analog configuration that never reads $SIGNOFF_NETLIST, but a configuration of kind models takes one, as it does from the rtl and flow benches. `make layout-rules` runs the same script with `--check` on the same GDS outside CI, and fails when a figure breaks its rule.
 
 ```toml
-# OWN LAYOUT RULES
-
 [[bench]]
 name = "rules"
 command = "python3 layout/rules.py build/layout/lpf_core.gds --top lpf_core"
-cell = "lpf_core"
 no_corners = "LU.b and the wide-line space are geometry of the drawn core, which no corner changes"
 
 [[spec]]
 name = "rule_lub"
-about = "Largest distance from any part of N+ Activ outside NWell to a contacted substrate tie (LU.b), own script"
+about = "Largest distance from any part of N+ Activ outside NWell to a contacted substrate tie in lpf_core (LU.b), own script"
 figure = "rules.lub_max_um"
 max = 20
 unit = "um"
-
-[[spec]]
-name = "rule_wide_space_metal1"
-about = "Smallest space beside a wide Metal1 line less its required space (M1.e, M1.f), own script"
-figure = "rules.space_margin_metal1_um"
-min = 0
-unit = "um"
-
-[[spec]]
-name = "rule_wide_space_metal2"
-about = "Smallest space beside a wide Metal2 line less its required space (M2.e, M2.f), own script"
-figure = "rules.space_margin_metal2_um"
-min = 0
-unit = "um"
-
-[[spec]]
-name = "rule_wide_space_metal3"
-about = "Smallest space beside a wide Metal3 line less its required space (M3.e, M3.f), own script"
-figure = "rules.space_margin_metal3_um"
-min = 0
-unit = "um"
-
-[[spec]]
-name = "rule_wide_space_metal4"
-about = "Smallest space beside a wide Metal4 line less its required space (M4.e, M4.f), own script"
-figure = "rules.space_margin_metal4_um"
-min = 0
-unit = "um"
-
-[[spec]]
-name = "rule_wide_space_metal5"
-about = "Smallest space beside a wide Metal5 line less its required space (M5.e, M5.f), own script"
-figure = "rules.space_margin_metal5_um"
-min = 0
-unit = "um"
-
-[[spec]]
-name = "rule_wide_space_topmetal2"
-about = "Smallest space beside a wide TopMetal2 line less its required space (TM2.bR), own script"
-figure = "rules.space_margin_topmetal2_um"
-min = 0
-unit = "um"
-
-[[spec]]
-name = "rule_wide_space_violations"
-about = "Places below the required space beside a wide line, every layer, own script"
-figure = "rules.wide_space_violations"
-max = 0
 ```
 
-`signoff validate` accepts these entries in an analog configuration of lpf_core with the three corners.
+The rows rule_wide_space_metal1 to rule_wide_space_metal5 and rule_wide_space_topmetal2 take `rules.space_margin_<layer>_um` with min = 0, and rule_wide_space_violations takes `rules.wide_space_violations` with max = 0. On commit c653345 `signoff sim signoff/filter.toml rules` gave lub_max_um = 2.05 um, every margin at its cap and no violation.
 
 ## Tests
 

@@ -48,7 +48,7 @@ The EE 508 Lecture 35 slides (High Frequency Filters, section "Concentric Layout
 
 The kit's PSP card has swjuncap = 3, so it takes PD - W as the drain's STI edge and W as its gate edge. The drain of the old annular ring had no STI edge, which is why PD equalled W. The drawn drain has 8 x 0.07 = 0.56 um of STI edge on its stubs, so PD = W + 0.56 um. The sources' STI edge is 4.24 um, so PS = 4.24 + 1.52 um.
 
-Magic divides the shared drain between the four devices and gives each half of it, so the extracted netlist holds the drain's area and perimeter twice. For the annular ring Magic gave PD = 1.52 um against W = 2.72 um, and the model clamps the negative STI edge to zero (the drain capacitance was the same with PD = W), so that case was harmless.
+Magic divides the shared drain between the four devices and gives each half of it, so its netlist holds the drain's area and perimeter twice. It gives each gate half whenever two or more share one region (a scratch run with three and two of the ring's gates), which is right only for two, so no drawing of the ring extracts right. For the annular ring Magic gave PD = 1.52 um against W = 2.72 um, and the model clamps the negative STI edge to zero (the drain capacitance was the same with PD = W), so that case was harmless.
 
 Small-signal drain capacitance of one ring at tt, from ngspice AC at 1 MHz (NMOS at Vgs = 0.62 V, PMOS at Vsg = 0.62 V, both at 0.6 V across drain and source):
 
@@ -57,9 +57,9 @@ Small-signal drain capacitance of one ring at tt, from ngspice AC at 1 MHz (NMOS
 | Schematic before, annular ring W 2.37 um | 1.68 fF | 1.32 fF |
 | Schematic now, W 1.52 um ng=4 | 1.03 fF | 0.84 fF |
 | Four 0.38 um devices with the true drain area and perimeter | 1.25 fF | |
-| As Magic extracts it | 1.50 fF | 1.20 fF |
+| As Magic extracts it, drain counted twice | 1.50 fF | 1.20 fF |
 
-The extracted netlist therefore puts about 0.47 fF (NMOS) and 0.36 fF (PMOS) more on the node for each ring than the schematic. About half is Magic's double drain (0.25 fF) and the rest is the model's own terms for four one-finger devices against one four-finger device. In the core, with 50 ring drains on each side of X, halving every ring drain's area and perimeter in the extracted netlist takes 12.0 fF (2.8 % of the node) off X at tt (see the note Core layout). The double drain stays in the extracted simulation, where it is the more pessimistic figure.
+Magic's netlist therefore put about 0.47 fF (NMOS) and 0.36 fF (PMOS) more on the node for each ring than the schematic. About half is Magic's double drain (0.25 fF) and the rest is the model's own terms for four one-finger devices against one four-finger device. Sign-off no longer simulates Magic's netlist as it is. `make layout` gives each ring gate a quarter of the drawn drain (AD 0.0627 um², PD 0.52 um) with `layout/ring_drains.py`, which takes the drain from the ring cell in the GDS (see the note Core layout). In the core, with 50 ring drains on each side of X, that takes 12.0 fF off X and 3.6 fF off Y at tt.
 
 ## Runs
 
