@@ -73,6 +73,7 @@ module trim_sar_tb #(
     int         answer_cycle;
     int         fail_cycle;
     logic [4:0] requested_code;
+    logic [4:0] search_result;                       // the last code answered below in the five bits, else 0
     logic       previous_request, previous_valid, previous_fail;
 
     always @(posedge clk) begin
@@ -87,7 +88,11 @@ module trim_sar_tb #(
                         request_cycle = cycle;
                         requested_code = code;
                     end
-                    4'b10_11: answer_cycle = cycle;
+                    4'b10_11: begin
+                        answer_cycle = cycle;
+                        if (requests <= 5 && meas_below === 1'b1 && meas_above === 1'b0)
+                            search_result = requested_code;
+                    end
                     4'b11_01, 4'b01_00: ;
                     4'b10_00: withdrawn++;
                     4'b01_11: check(1'b0, $sformatf("request at cycle %0d while meas_valid is still high", cycle));
@@ -124,6 +129,7 @@ module trim_sar_tb #(
         withdrawn = 0;
         request_cycle = -1;
         answer_cycle = -1;
+        search_result = 5'd0;
         fail_cycle = -1;
         previous_request = meas_request;
         previous_valid = meas_valid;
@@ -175,12 +181,13 @@ module trim_sar_tb #(
         check(withdrawn == 0, $sformatf("%0d requests withdrawn", withdrawn));
     endtask
 
-    // Fail with the code held at the last request and the request low.
+    // Fail with the search's result on the pins and the request low.
     task automatic check_fail(input int expected_requests);
         check(fail === 1'b1 && done === 1'b0, $sformatf("done %b, fail %b, not fail", done, fail));
         check(busy === 1'b0, "busy still asserted");
         check(meas_request === 1'b0, "meas_request still high");
-        check(code === requested_code, $sformatf("code %0d, not held at %0d", code, requested_code));
+        check(code === search_result, $sformatf("code %0d, not the search's result %0d (last requested %0d)",
+                                                code, search_result, requested_code));
         check(requests == expected_requests, $sformatf("%0d requests, expected %0d", requests, expected_requests));
     endtask
 
@@ -288,7 +295,7 @@ module trim_sar_tb #(
     endtask
 
     // Beyond the range at either end the search must end in fail.
-    task automatic range_end_case(input real scale, input int end_code);
+    task automatic range_end_case(input real scale, input int end_code, input int expected_requests);
         bit  above;
         real ratio_db;
 
@@ -299,7 +306,7 @@ module trim_sar_tb #(
         open_case($sformatf("gm_%0.2f", scale), scale, FAST_PERIOD);
         check(above == (end_code == 0), $sformatf("the model puts code %0d in range (%0.2f dB)", end_code, ratio_db));
         run_search(8 * answer_clocks());
-        check_fail(6);
+        check_fail(expected_requests);
         check(code === 5'(end_code), $sformatf("code %0d, expected %0d", code, end_code));
         close_case();
     endtask
@@ -355,6 +362,82 @@ module trim_sar_tb #(
         if (fail_cycle > 0)
             check(fail_cycle - answer_cycle <= 6, $sformatf("fail %0d clocks after the answer", fail_cycle - answer_cycle));
         garbled_flagged &= (tester.answers == at_request && fail === 1'b1 && done === 1'b0);
+        close_case();
+    endtask
+
+    // A tester next to the boundary answers some requests the wrong way. A check that fails once is asked
+    // again, and the search ends in fail only when the second answer agrees with the first.
+    task automatic flip_case(input string name, input bit [31:0] flips, input int expected, input bit ends_done,
+                             input int expected_requests);
+        open_case(name, 1.0, FAST_PERIOD);
+        tester.set_flips(flips);
+        run_search(10 * answer_clocks());
+        if (ends_done) begin
+            check_done(expected, expected_requests);
+        end else begin
+            check_fail(expected_requests);
+            check(code === 5'(expected), $sformatf("code %0d, expected %0d", code, expected));
+        end
+        close_case();
+    endtask
+
+    // A missing or garbled answer to the check or to its second asking
+    task automatic check_fault_case(input string name, input bit [31:0] flips, input string kind,
+                                    input int at_request, input int expected);
+        open_case(name, 1.0, FAST_PERIOD);
+        tester.set_flips(flips);
+        tester.set_fault(kind, at_request);
+        run_search(10 * answer_clocks() + controller.TIMEOUT);
+        check_fail(at_request);
+        check(code === 5'(expected), $sformatf("code %0d, expected %0d", code, expected));
+        close_case();
+    endtask
+
+    // rst_n clears the outputs at once, between clock edges, and the controller leaves reset on the second
+    // clock edge after rst_n rises.
+    task automatic reset_in_search_case(input int expected);
+        int limit;
+
+        open_case("reset_in_search", 1.0, SLOW_PERIOD);
+        pulse_start();
+        limit = 8 * answer_clocks();
+        while (requests < 3 && limit > 0) begin
+            @(negedge clk);
+            limit--;
+        end
+        check(busy === 1'b1 && requests == 3, "the search does not reach its third request");
+
+        checking = 1'b0;
+        @(posedge clk);
+        #(SLOW_PERIOD / 4.0);
+        rst_n = 1'b0;
+        #(SLOW_PERIOD / 8.0);
+        check({meas_request, code, busy, done, fail} === {1'b0, 5'b10000, 3'b000},
+              $sformatf("outputs %b %b %b %b %b a moment after rst_n fell", meas_request, code, busy, done, fail));
+        tester.restart();
+        tester.own_code_mode = 1'b0;
+        repeat (2) @(negedge clk);
+
+        @(posedge clk);
+        #(SLOW_PERIOD / 4.0);
+        rst_n = 1'b1;
+        @(posedge clk);
+        #(SLOW_PERIOD / 8.0);
+        check(controller.reset_n === 1'b0, "reset released on the first clock edge after rst_n rose");
+        @(posedge clk);
+        #(SLOW_PERIOD / 8.0);
+        check(controller.reset_n === 1'b1, "reset not released on the second clock edge after rst_n rose");
+
+        @(negedge clk);
+        requests = 0;
+        withdrawn = 0;
+        search_result = 5'd0;
+        previous_request = meas_request;
+        previous_valid = meas_valid;
+        previous_fail = fail;
+        checking = 1'b1;
+        run_search(8 * answer_clocks());
+        check_done(expected, 7);
         close_case();
     endtask
 
@@ -440,8 +523,8 @@ module trim_sar_tb #(
         scaled_case(0.85, error_low);
         scaled_case(1.15, error_high);
         scaled_gm_code_error = (error_low > error_high) ? error_low : error_high;
-        range_end_case(0.6, 31);
-        range_end_case(1.6, 0);
+        range_end_case(0.6, 31, 6);
+        range_end_case(1.6, 0, 7);
         late_case(nominal);
         hold_case(nominal);
         jitter_case(nominal);
@@ -452,6 +535,20 @@ module trim_sar_tb #(
         garbled_case("unknown", 7);
         stuck_case();
         restart_case(nominal);
+
+        // Requests 1 to 5 are the search, 6 the final code and 7 code + 1 when no check is asked again.
+        flip_case("flipped_code_once", 32'h1 << 6, nominal, 1'b1, 8);
+        flip_case("flipped_code_twice", 32'h3 << 6, nominal, 1'b0, 7);
+        flip_case("flipped_next_once", 32'h1 << 7, nominal, 1'b1, 8);
+        flip_case("flipped_next_twice", 32'h3 << 7, nominal, 1'b0, 8);
+        flip_case("flipped_each_check_once", (32'h1 << 6) | (32'h1 << 8), nominal, 1'b1, 9);
+        // The last bit of the search answered the wrong way moves the result by one, which the check finds.
+        flip_case("flipped_search", 32'h1 << 5, (nominal % 2) ? nominal - 1 : nominal + 1, 1'b0,
+                  (nominal % 2) ? 8 : 7);
+        check_fault_case("missing_next", 32'h0, "missing", 7, nominal);
+        check_fault_case("missing_next_again", 32'h1 << 7, "missing", 8, nominal);
+        check_fault_case("garbled_code_again", 32'h1 << 6, "both", 7, nominal);
+        reset_in_search_case(nominal);
 
         $display("failures = %0d", failures);
         $display("reset_unknown_outputs = %0d", reset_unknown_outputs);

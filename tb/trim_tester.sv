@@ -31,6 +31,7 @@ module trim_tester #(
     int          jitter;                              // largest random clocks added to each delay and hold
     int          fault;
     int          fault_request;                       // first request that the fault hits, counted from 1
+    bit [31:0]   flips;                               // bit n: request n is answered the wrong way
     bit          own_code_mode = 1'b1;                // the filter takes own_code, not the controller's code
     logic [4:0]  own_code = 5'b10000;
     int unsigned random_state = 32'd1;
@@ -160,6 +161,7 @@ module trim_tester #(
         jitter = 0;
         fault = NONE;
         fault_request = 0;
+        flips = '0;
         requests = 0;
         answers = 0;
     endtask
@@ -186,6 +188,11 @@ module trim_tester #(
         else
             $fatal(1, "trim_tester: unknown fault %s", kind);
         fault_request = at_request;
+    endtask
+
+    // A tester next to the boundary that answers the other way at some requests
+    task automatic set_flips(input bit [31:0] requests_flipped);
+        flips = requests_flipped;
     endtask
 
     // xorshift32
@@ -221,6 +228,8 @@ module trim_tester #(
                 measure(above, ratio_db);
                 repeat (answer_delay) @(posedge clk);
             join
+            if (requests < 32 && flips[requests])
+                above = !above;
             repeat (draw(jitter)) @(posedge clk);
             @(posedge clk);
             case (kind)

@@ -128,7 +128,7 @@ def test_wrapper_loop_reaches_the_code_below_the_threshold(tmp_path):
         (16, 0, 1, 0, 15, 15),
         (0, 0, 0, 1, 0, 0),      # code 0 above
         (32, 0, 0, 1, 31, 31),   # code 31 below
-        (10, 1, 0, 1, 16, 16),   # unknown comparison, answered as garbled
+        (10, 1, 0, 1, 0, 0),     # unknown comparison at code 16, answered as garbled: no code compared below
     ]
 
 
@@ -166,7 +166,10 @@ def run_deck(folder, base_fc, vvp=None, timeout=300):
 def test_deck_trims_the_stand_in(tmp_path, base_fc, code):
     returncode, output, figures = run_deck(tmp_path, base_fc)
     assert returncode == 0, output
-    assert not re.search(r"(?im)^\s*error|timestep too small", output), output
+    # Only the margins of an eighth and a ninth answer, which a trim of seven never gives, may fail.
+    unread = r"error: measure\s+margin_db_[89]\s+find\(at\) : out of interval"
+    assert not re.search(rf"(?im)^\s*error(?!: measure\s+margin_db_[89]\b)|timestep too small", output), output
+    assert len(re.findall(rf"(?im)^{unread}", output)) == 2, output
     assert figures["done_without_fail"] == 1
     assert figures["code"] == code
     assert figures["fc_mhz"] == pytest.approx(minus_3db(base_fc * 1.02 ** code) / 1e6, rel=1e-3)
