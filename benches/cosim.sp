@@ -120,21 +120,26 @@ ecode0 drive0 0 vdd 0 {bit0}
 option method=trap
 save v(inp) v(inn) v(outp) v(outn) v(start_level) v(level4) v(level3) v(level2) v(level1) v(level0)
 + v(done) v(fail) v(window) v(margin)
-tran 100p 3.4u
+* Seven answers take 3.2 to 3.3 us. The stop leaves room for one check asked again, about 0.32 us at an
+* unchanged code.
+* The state at the end is read 10 ns before the stop, because the last time point can fall a rounding
+* error short of it.
+tran 100p 3.7u
+set tend = 3.69u
 
 * TRIM
 meas tran start_time when v(start_level)=0.5 rise=1
 let finished = v(done) + v(fail)
 meas tran end_time when finished=0.5 rise=1
 let trim_us = (end_time - start_time) / 1u
-meas tran done_end find v(done) at=3.4u
-meas tran fail_end find v(fail) at=3.4u
+meas tran done_end find v(done) at=$tend
+meas tran fail_end find v(fail) at=$tend
 let done_without_fail = (done_end gt 0.5) * (fail_end lt 0.5)
-meas tran level4_end find v(level4) at=3.4u
-meas tran level3_end find v(level3) at=3.4u
-meas tran level2_end find v(level2) at=3.4u
-meas tran level1_end find v(level1) at=3.4u
-meas tran level0_end find v(level0) at=3.4u
+meas tran level4_end find v(level4) at=$tend
+meas tran level3_end find v(level3) at=$tend
+meas tran level2_end find v(level2) at=$tend
+meas tran level1_end find v(level1) at=$tend
+meas tran level0_end find v(level0) at=$tend
 let bit4 = level4_end gt 0.5
 let bit3 = level3_end gt 0.5
 let bit2 = level2_end gt 0.5
@@ -145,7 +150,7 @@ print done_without_fail code trim_us
 
 * MARGIN OF EACH ANSWER
 * Read as the window closes. A fail ends the search early, and the measures of the answers never asked fail.
-foreach answer 1 2 3 4 5 6 7
+foreach answer 1 2 3 4 5 6 7 8 9
   meas tran margin_db_$answer find v(margin) when v(window)=0.01 fall=$answer
 end
 
