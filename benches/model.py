@@ -18,6 +18,7 @@ LOW_HZ = 10e6
 TEST_HZ = 250e6
 HP_PROBE_HZ = 1e6
 BIAS_NODES = ("xp", "xn", "yp", "yn")
+END_CODES = (CODES[0], CODES[-1])
 
 # The plan's unit counts. They are the model's structure, not measured, so the transistors are held to them.
 UNITS = {"n_gm1": 4, "n_gm2": 3, "n_gq": 3, "n_gm3": 3}
@@ -104,6 +105,17 @@ def response_deck(includes, data, code):
         "ac dec 400 1meg 2g",
         "let gain = (v(outp)-v(outn))/(v(inp)-v(inn))",
         f"wrdata {data}/response gain",
+        "destroy",
+        "",
+        "* RANGE ENDS",
+    ]
+    for end in END_CODES:
+        lines += [*code_alters(str(end), indent=""),
+                  "ac dec 400 1meg 2g",
+                  "let gain = (v(outp)-v(outn))/(v(inp)-v(inn))",
+                  f"wrdata {data}/response_{end} gain",
+                  "destroy"]
+    lines += [
         ".endc",
         ".end",
     ]
@@ -312,9 +324,12 @@ def parameters(gm, go, transfer, code, data):
                   follower_gain=follower_gain, follower_pole=follower_pole, hp_corner=corner, k3=0.0)
     if cx <= 0 or cy <= 0:
         raise MeasurementError(f"a node capacitance is not positive (Cx {cx:g} F, Cy {cy:g} F)")
+    # A held node's source takes whatever the units drive into it, so the units' current is the source's
+    # with its sign turned. The model's X line has -n_gm2 gm vy and its Y line +n_gm3 gm vx, and a core
+    # wired as the model says gives both counts positive.
     checks = {
-        "gm2 units seen from Y": -x_from_y.real / gm[code],
-        "gm3 units seen from X": y_from_x.real / gm[code],
+        "gm2_units": x_from_y.real / gm[code],
+        "gm3_units": -y_from_x.real / gm[code],
     }
     return values, checks
 
@@ -367,7 +382,8 @@ def printed(text, name, where):
 
 
 def model_fc(params, code, folder):
-    text = run_icarus(MODEL_SOURCES, "measure_fc", [f"+params={params}", f"+code={code}"], folder, "measure_fc")
+    text = run_icarus(MODEL_SOURCES, "measure_fc", [f"+params={params}", f"+code={code}"], folder,
+                      f"measure_fc_{code}")
     return printed(text, "fc_hz", "measure_fc")
 
 
@@ -391,6 +407,7 @@ class Calibration:
     params: Path
     note: str
     fc_transistors: float
+    fc_ends: dict
 
 
 def bench_folder():
@@ -438,6 +455,7 @@ def calibrate(header, netlist, folder, data):
     block_includes = [header, netlist, *added]
     run_ngspice(folder / "nodes.sp", node_deck([*block_includes, opened], data, search.code, bias), folder)
     fc_transistors = fc_from_response(*read_gain_db(data / "response"))
+    fc_ends = {end: fc_from_response(*read_gain_db(data / f"response_{end}")) for end in END_CODES}
     values, checks = parameters(gm, go, transfer, search.code, data)
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -446,7 +464,11 @@ def calibrate(header, netlist, folder, data):
     params = folder / "params.txt"
     params.write_text(parameter_text(values, gm, go, note))
     return Calibration(includes=includes, search=search, values=values, checks=checks, gm=gm, go=go,
-                       params=params, note=note, fc_transistors=fc_transistors)
+                       params=params, note=note, fc_transistors=fc_transistors, fc_ends=fc_ends)
+
+
+def error_pct(model, transistors):
+    return 100 * abs(model - transistors) / transistors
 
 
 def run(write_params):
@@ -460,18 +482,26 @@ def run(write_params):
     # Model
     fc_model = model_fc(params, search.code, folder)
     reached, done, fail = model_code(params, folder)
+    # The range ends keep the node terms of the code found, so they show the model away from its fit.
+    fc_model_ends = {end: model_fc(params, end, folder) for end in END_CODES}
 
     figures = {
-        "fc_error_pct": 100 * abs(fc_model - fc_transistors) / fc_transistors,
+        "fc_error_pct": error_pct(fc_model, fc_transistors),
         "code_difference": abs(reached - search.code),
         "fc_model_mhz": fc_model / 1e6,
         "fc_transistors_mhz": fc_transistors / 1e6,
         "code_model": reached,
         "code_transistors": search.code,
     }
+    for end in END_CODES:
+        figures[f"fc_error_code{end}_pct"] = error_pct(fc_model_ends[end], found.fc_ends[end])
+    figures.update(checks)
+
     lines = [note, f"transistor search: code {search.code}, {'found' if search.found else 'failed'}",
              f"controller on the model: code {reached}, done {done}, fail {fail}",
              f"fc at code {search.code}: transistors {fc_transistors / 1e6:.3f} MHz, model {fc_model / 1e6:.3f} MHz"]
+    lines += [f"fc at code {end}: transistors {found.fc_ends[end] / 1e6:.3f} MHz, "
+              f"model {fc_model_ends[end] / 1e6:.3f} MHz" for end in END_CODES]
     lines += [f"{label}: {value:.3f}" for label, value in checks.items()]
     lines += [f"{name} = {value:.6g}" for name, value in values.items()]
     (folder / "model.log").write_text("\n".join(lines) + "\n")

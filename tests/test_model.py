@@ -111,8 +111,9 @@ def test_parameters_known_answer(tmp_path):
         s = complex(0, 2 * math.pi * frequency)
         yxx = 3 * unit(frequency) + 10 * go + gx + s * cx
         yyy = 3 * go + gy + s * cy
+        # The held sources take what the units drive: gm3 drives +3 gm vx into Y, gm2 drives -3 gm vy into X.
         x_lines.append(row(frequency, [yxx, -3 * unit(frequency)]))
-        y_lines.append(row(frequency, [-3 * unit(frequency), yyy, follower(frequency)]))
+        y_lines.append(row(frequency, [3 * unit(frequency), yyy, follower(frequency)]))
     (data / "drive_x").write_text("\n".join(x_lines) + "\n")
     (data / "drive_y").write_text("\n".join(y_lines) + "\n")
     (data / "drive_y_low").write_text(row(1e6, [follower(1e6)]) + "\n")
@@ -127,7 +128,33 @@ def test_parameters_known_answer(tmp_path):
     assert values["follower_gain"] == pytest.approx(follower_gain, rel=1e-3)
     assert values["gx_extra"] == pytest.approx(gx, abs=0.05e-6)
     assert values["gy_extra"] == pytest.approx(gy, abs=0.05e-6)
-    assert abs(checks["gm2 units seen from Y"]) == pytest.approx(3, rel=1e-3)
+    assert checks["gm2_units"] == pytest.approx(3, rel=1e-3)
+    assert checks["gm3_units"] == pytest.approx(3, rel=1e-3)
+
+
+def test_unit_counts_follow_the_wiring(tmp_path):
+    """Four gm2 units count as four, and gm3 units wired the other way count as negative."""
+    go, cx, cy = 2e-5, 0.6e-12, 0.55e-12
+
+    def row(frequency, values):
+        return " ".join(f"{frequency:.9e} {value.real:.12e} {value.imag:.12e}" for value in values)
+
+    gm = 3e-4
+    x_lines, y_lines = [], []
+    for frequency in (10e6, 250e6):
+        s = complex(0, 2 * math.pi * frequency)
+        follower = 0.8 * complex(0, frequency / 0.65e6) / complex(1, frequency / 0.65e6)
+        x_lines.append(row(frequency, [3 * gm + 11 * go + s * cx, 3 * gm]))
+        y_lines.append(row(frequency, [4 * gm, 3 * go + s * cy, follower / complex(1, frequency / 1.4e9)]))
+    (tmp_path / "drive_x").write_text("\n".join(x_lines) + "\n")
+    (tmp_path / "drive_y").write_text("\n".join(y_lines) + "\n")
+    follower = 0.8 * complex(0, 1e6 / 0.65e6) / complex(1, 1e6 / 0.65e6)
+    (tmp_path / "drive_y_low").write_text(row(1e6, [follower]) + "\n")
+
+    transfer = {7: (complex(gm, 0), gm / complex(1, 250e6 / 30e9))}
+    _, checks = model.parameters({7: gm}, {7: go}, transfer, 7, tmp_path)
+    assert checks["gm2_units"] == pytest.approx(4, rel=1e-6)
+    assert checks["gm3_units"] == pytest.approx(-3, rel=1e-6)
 
 
 # PRINTED FIGURES
