@@ -36,8 +36,8 @@ build/cosim/cosim.vvp: $(COSIM_SOURCES)
 	@mkdir -p build/cosim
 	iverilog -g2012 -s cosim_wrapper -o $@ $(COSIM_SOURCES)
 
-# The filter at the typical corner: trim search and trimmed cutoff.
-typical:
+# The filter at the typical corner: trim search and trimmed cutoff, on the core as drawn.
+typical: layout
 	signoff sim signoff/filter.toml trim --corner tt --samples 0
 
 # Block benches at the crossings of the ranges, outside CI. Two cases run at once, one ngspice each.
@@ -90,3 +90,11 @@ model-records: layout
 # with the three corners at once.
 model-hd3: layout
 	$(PYTHON) model/records.py hd3 --out doc/records/model-hd3.md
+
+# The datasheet's plots in doc/plots, redrawn from the run named by RUN: a signoff run's folder
+# (build/signoff/filter), a folder given to `signoff sim --out`, or the build/signoff of a CI run. It needs
+# matplotlib, which CI does not install (PYTHON=... names an interpreter that has it).
+.PHONY: plots
+plots:
+	@if [ -z "$(RUN)" ]; then echo "make plots RUN=FOLDER: name the run to draw from" >&2; exit 2; fi
+	$(PYTHON) doc/plots.py $(RUN) --out doc/plots --hd3 doc/records/model-hd3.md

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves from one signoff run (build/signoff/filter/spec) and the HD3 record."""
+"""Draws the datasheet's curves from one signoff run and the HD3 record."""
 import argparse
 import math
 import re
@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+TEMPS = ("-40", "85")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+STYLES = {"-40": "--", "85": "-"}
 
 
 class PlotError(ValueError):
@@ -83,6 +85,31 @@ def noise_density(path):
     return [row[0] / 1e6 for row in rows], [row[1] * 1e9 for row in rows]
 
 
+# RUN
+
+def spec_folder(run):
+    """The folder of the run's benches: run itself, run/spec (a signoff run or `signoff sim --out run`), or
+    run/filter/spec (a CI run's build/signoff)."""
+    run = Path(run)
+    for folder in (run, run / "spec", run / "filter" / "spec"):
+        if (folder / "model").is_dir():
+            return folder
+    raise PlotError(f"{run} holds no model bench's runs, neither in itself, spec/ nor filter/spec/")
+
+
+def curves(run, hd3_path):
+    """Every curve that the plots draw, read before anything is drawn so that a missing file stops them all."""
+    spec = spec_folder(run)
+    found = {"response": {}, "fc_code": {}, "noise": {}, "hd3": hd3_record(hd3_path)}
+    for corner in CORNERS:
+        folder = spec / "model" / corner
+        found["response"][corner] = (trimmed_code(folder), *response(folder))
+        for temp in TEMPS:
+            found["fc_code"][corner, temp] = cutoff_table(spec / "trim" / f"{corner}_temp_{temp}" / "trim.log")
+            found["noise"][corner, temp] = noise_density(spec / "noise" / f"{corner}_temp_{temp}" / "noise_density")
+    return found
+
+
 # PLOTS
 
 def figure():
@@ -101,14 +128,12 @@ def save(plot, path):
     plot.clf()
 
 
-def draw(run, out, hd3_path):
+def draw(found, out):
     out.mkdir(parents=True, exist_ok=True)
 
     plot, axes = figure()
-    for corner in CORNERS:
-        folder = run / "model" / corner
-        frequencies, gains = response(folder)
-        axes.semilogx(frequencies, gains, color=COLOURS[corner], label=f"{corner}, code {trimmed_code(folder)}")
+    for corner, (code, frequencies, gains) in found["response"].items():
+        axes.semilogx(frequencies, gains, color=COLOURS[corner], label=f"{corner}, code {code}")
     axes.set_xlim(1, 2000)
     axes.set_ylim(-30, 5)
     axes.set_xlabel("frequency (MHz)")
@@ -118,10 +143,8 @@ def draw(run, out, hd3_path):
     save(plot, out / "response.png")
 
     plot, axes = figure()
-    for corner in CORNERS:
-        for temp, style in (("-40", "--"), ("85", "-")):
-            codes, cutoffs = cutoff_table(run / "trim" / f"{corner}_temp_{temp}" / "trim.log")
-            axes.plot(codes, cutoffs, style, color=COLOURS[corner], label=f"{corner}, {temp} C")
+    for (corner, temp), (codes, cutoffs) in found["fc_code"].items():
+        axes.plot(codes, cutoffs, STYLES[temp], color=COLOURS[corner], label=f"{corner}, {temp} C")
     axes.axhspan(237.5, 262.5, color="grey", alpha=0.15)
     axes.set_xlabel("trim code")
     axes.set_ylabel("fc (MHz)")
@@ -129,17 +152,15 @@ def draw(run, out, hd3_path):
     save(plot, out / "fc_code.png")
 
     plot, axes = figure()
-    for corner in CORNERS:
-        for temp, style in (("-40", "--"), ("85", "-")):
-            frequencies, density = noise_density(run / "noise" / f"{corner}_temp_{temp}" / "noise_density")
-            axes.semilogx(frequencies, density, style, color=COLOURS[corner], label=f"{corner}, {temp} C")
+    for (corner, temp), (frequencies, density) in found["noise"].items():
+        axes.semilogx(frequencies, density, STYLES[temp], color=COLOURS[corner], label=f"{corner}, {temp} C")
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("output noise (nV/sqrt(Hz))")
     axes.legend(fontsize=7, ncol=2)
     save(plot, out / "noise.png")
 
     plot, axes = figure()
-    for corner, rows in hd3_record(hd3_path).items():
+    for corner, rows in found["hd3"].items():
         axes.plot([row[0] for row in rows], [row[2] for row in rows], color=COLOURS[corner],
                   label=f"{corner}, model")
         measured = [row for row in rows if row[1] is not None]
@@ -154,15 +175,19 @@ def draw(run, out, hd3_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, nargs="?", default=Path("build/signoff/filter/spec"))
+    parser.add_argument("run", type=Path, help="a signoff run's folder (build/signoff/filter), the folder given to "
+                                               "`signoff sim --out`, or a CI run's build/signoff")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--hd3", type=Path, default=Path("doc/records/model-hd3.md"))
     args = parser.parse_args(argv)
     try:
-        draw(args.run, args.out, args.hd3)
+        found = curves(args.run, args.hd3)
+        draw(found, args.out)
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
+    print(f"plots: {', '.join(sorted(path.name for path in args.out.glob('*.png')))} in {args.out} "
+          f"from {spec_folder(args.run)}")
     return 0
 
 
