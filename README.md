@@ -4,6 +4,19 @@ A trimmed second-order Butterworth low-pass for the baseband of a wideband recei
 
 The transconductors are pseudo-differential NMOS pairs with PMOS current-source loads, and every transconductor device on an integrating node is a concentric (ring) device: one drain contact in the middle, 0.38 um square, with the gate and the source around it, so a node sees a small drain junction next to its gate load. The kit allows only rectangular gates (rule Gat.f), so the drawn ring is a cross of four 0.38 um gates of L 0.3 um around the drain, which Magic extracts as W = 1.52 um. The schematic carries that W with ng=4 and the drawn ring's AD, PD, AS and PS (see doc/ring-device.md).
 
+## Quick start
+
+With the tools listed under Tools installed, two commands show the filter and its trim controller working on a fresh clone:
+
+```
+make typical
+make rtl
+```
+
+`make typical` draws the layouts into build/layout (Magic's log, about 2 s) and runs the trim bench at tt, at 27 C and at both ends of the temperature range, on the extracted core. It prints one line of figures for each temperature (`trim tt: found=1, code=7, fc_mhz=246.67, ...`), one line for each row, and the blocks that stayed schematics. The rows say 'met on the schematic' although the core is simulated as extracted. On a fresh clone of commit dba38e1 it took 1.5 minutes of wall time and 3.0 CPU-minutes, the three temperatures at once, and found code 7 and 246.7 MHz at 27 C.
+
+`make rtl` runs the controller's testbench in Icarus on the real-number model. It prints the model's comparison table at each gm scale, a pass or FAIL line for each case with the reason of every failed check, and the bench's five figures (`failures = 0` and so on). On the same clone it took 3.5 minutes on one core, beside other jobs.
+
 ## Block diagram
 
 ```
