@@ -50,8 +50,11 @@ module measure_fc;
     endtask
 
     // SEARCH
-    // Bisection in log frequency between 100 MHz and 1 GHz, to 0.01 %.
-    real reference, target, low, high, middle, gain;
+    // Regula falsi in log frequency between 100 MHz and 1 GHz, with the Illinois step so that both ends
+    // move, to 0.01 % or to within 1e-4 dB of the target. The gain falls smoothly through the cutoff, so
+    // about five measurements replace the fifteen of a bisection.
+    real reference, target, low, high, above_low, above_high, middle, gain;
+    int  moved, steps;
     initial begin
         if (!$value$plusargs("code=%d", code_arg) || code_arg < 0 || code_arg > 31)
             $fatal(1, "measure_fc: +code=0..31 is required");
@@ -65,19 +68,41 @@ module measure_fc;
         low = 100.0e6;
         high = 1.0e9;
         measure(low, 200.0, gain);
-        if (gain <= target)
+        above_low = gain - target;
+        if (above_low <= 0.0)
             $fatal(1, "measure_fc: the gain at 100 MHz is already 3 dB down");
         measure(high, 200.0, gain);
-        if (gain > target)
+        above_high = gain - target;
+        if (above_high > 0.0)
             $fatal(1, "measure_fc: the gain at 1 GHz is not 3 dB down");
+
+        moved = 0;
+        steps = 0;
+        middle = $sqrt(low * high);
         while (high / low > 1.0001) begin
-            middle = $sqrt(low * high);
+            middle = $exp($ln(low) + above_low / (above_low - above_high) * ($ln(high) - $ln(low)));
             measure(middle, 100.0, gain);
-            if (gain > target) low = middle;
-            else high = middle;
+            steps++;
+            if (steps > 40)
+                $fatal(1, "measure_fc: no cutoff after %0d steps between %g and %g Hz", steps, low, high);
+            if ($abs(gain - target) < 1.0e-4)
+                break;
+            if (gain > target) begin
+                low = middle;
+                above_low = gain - target;
+                if (moved < 0) above_high = above_high / 2.0;
+                moved = -1;
+            end else begin
+                high = middle;
+                above_high = gain - target;
+                if (moved > 0) above_low = above_low / 2.0;
+                moved = 1;
+            end
+            middle = $sqrt(low * high);
         end
         $display("reference_db = %.6f", reference);
-        $display("fc_hz = %.6e", $sqrt(low * high));
+        $display("steps = %0d", steps);
+        $display("fc_hz = %.6e", middle);
         $finish;
     end
 endmodule

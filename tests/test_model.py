@@ -167,3 +167,34 @@ def test_printed():
         model.printed("done = 1\n", "code", "here")
     with pytest.raises(MeasurementError):
         model.printed("code = seven\n", "code", "here")
+
+
+# CUTOFF OF THE MODEL
+
+def test_model_cutoff_known_answer(tmp_path):
+    """A model with ideal units and a fast follower against the cutoff of its own transfer function."""
+    gm, c, pole = 2.5e-4, 0.5e-12, 5e9
+    units = {"n_gm1": 3, "n_gm2": 3, "n_gq": 3 * math.sqrt(2), "n_gm3": 3}
+    lines = [f"{name} {value!r}" for name, value in units.items()]
+    lines += [f"gm_pole 1e15", f"cx {c}", f"cy {c}", "gx_extra 0", "gy_extra 0", "follower_gain 1",
+              f"follower_pole {pole}", "hp_corner 0", "k3 0"]
+    lines += [f"unit {code} {gm * (1 + code / 18)} 0" for code in range(32)]
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+
+    code = 9
+    unit = gm * (1 + code / 18)
+
+    def gain_db(frequency):
+        s = complex(0, 2 * math.pi * frequency)
+        low_pass = 9 * unit ** 2 / (s * s * c * c + s * c * units["n_gq"] * unit + 9 * unit ** 2)
+        return 20 * math.log10(abs(low_pass / complex(1, frequency / pole)))
+
+    target = gain_db(10e6) - 3
+    low, high = 100e6, 1e9
+    while high / low > 1 + 1e-9:
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain_db(middle) > target else (low, middle)
+
+    fc = model.model_fc(params, code, tmp_path)
+    assert fc == pytest.approx(low, rel=2e-4)
