@@ -9,15 +9,18 @@
 .param vamp=0   ; differential peak to peak
 .param fin=10meg
 
-* driving stage, output common mode taken from vcm
-edrv drv 0 vcm 0 1
+* driving stage, output common mode taken from vcm, cm_offset away from it
+.param cm_offset=0
+edrv drvcm 0 vcm 0 1
+vcmoffset drv drvcm dc {cm_offset}
 vsigp sigp drv dc 0 ac 0.5 sin(0 {vamp/4} {fin})
 vsign sign drv dc 0 ac 0.5 180 sin(0 {-vamp/4} {fin})
 rsrcp sigp inp 200
 rsrcn sign inn 200
 
-* PTAT reference, 20 uA at 27 C, from a source with 10 MOhm output resistance
-bref 0 ibias i=20u*(temper+273.15)/300.15
+* PTAT reference, 20 uA at 27 C times ibias_scale, from a source with 10 MOhm output resistance
+.param ibias_scale=1
+bref 0 ibias i=ibias_scale*20u*(temper+273.15)/300.15
 rref ibias 0 10meg
 cref ibias 0 0.2p
 

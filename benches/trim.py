@@ -15,6 +15,8 @@ REFERENCE_HZ = 10e6
 TEST_HZ = 250e6
 DROP_DB = 3.0
 ROOM_TEMP = 27
+# Parameters of the fixture that a row can set with `at`; signoff passes them as SIGNOFF_<NAME>.
+FIXTURE_PARAMETERS = ("ibias_scale", "cm_offset")
 
 # An unknown model type is fatal too: with the kit's NQS card ignored, results change from run to run.
 NGSPICE_FAILURE = re.compile(
@@ -168,9 +170,28 @@ def code_alters(code, indent="  "):
     return lines
 
 
-def sweep_deck(title, includes, data_folder):
+def fixture_parameters(environment):
+    """.param lines for the fixture parameters set in the environment, checked as numbers."""
+    lines = []
+    for name in FIXTURE_PARAMETERS:
+        text = environment.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"SIGNOFF_{name.upper()} is {text!r}, not a finite number")
+        lines.append(f".param {name}={value!r}")
+    return lines
+
+
+def sweep_deck(title, includes, data_folder, parameters=()):
     lines = [f"* {title}"]
     lines += [f'.include "{path}"' for path in includes]
+    # After the fixture, whose own defaults they replace
+    lines += list(parameters)
     lines += ["vsup vdd 0 {vdd}", ".save v(inp) v(inn) v(outp) v(outn)", "", ".control"]
     # 100 points a decade put the cutoff within 0.02 % of a sweep at 400 (tt, all 32 codes).
     lines += [f"foreach code {' '.join(map(str, CODES))}",
@@ -214,7 +235,7 @@ def sweep(name, header, includes, folder):
         raise MeasurementError(f"the work folder {data} holds white space, which wrdata can't take")
 
     deck = folder / f"{name}.sp"
-    deck.write_text(sweep_deck(f"trim sweep {name}", [header, *includes], data))
+    deck.write_text(sweep_deck(f"trim sweep {name}", [header, *includes], data, fixture_parameters(os.environ)))
     log = folder / f"{name}.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with log.open("w") as output:

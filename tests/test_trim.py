@@ -367,3 +367,39 @@ def test_a_file_that_redefines_part_of_the_netlist_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(trim.MeasurementError):
         trim.files_to_add("", [empty])
+
+
+# FIXTURE PARAMETERS
+
+def test_fixture_parameters_follow_the_environment():
+    lines = trim.fixture_parameters({"SIGNOFF_IBIAS_SCALE": "0.85", "SIGNOFF_CM_OFFSET": "-0.02", "SIGNOFF_TEMP": "85"})
+    assert lines == [".param ibias_scale=0.85", ".param cm_offset=-0.02"]
+    assert trim.fixture_parameters({}) == []
+
+
+@pytest.mark.parametrize("text", ["", "low", "nan", "inf"])
+def test_fixture_parameter_garbled(text):
+    with pytest.raises(trim.MeasurementError):
+        trim.fixture_parameters({"SIGNOFF_IBIAS_SCALE": text})
+
+
+def test_fixture_parameters_come_after_the_fixture(tmp_path):
+    deck = trim.sweep_deck("t", [tmp_path / "fixture.spice"], tmp_path, [".param ibias_scale=1.15"])
+    lines = deck.splitlines()
+    assert lines.index(".param ibias_scale=1.15") > next(i for i, line in enumerate(lines) if "fixture.spice" in line)
+
+
+def test_trim_on_the_stand_in_at_a_scaled_ibias(tmp_path):
+    # The stand-in ignores ibias, so the figures stay; a garbled value must stop the bench.
+    folder = tmp_path / "scaled"
+    folder.mkdir()
+    os.environ["SIGNOFF_IBIAS_SCALE"] = "0.85"
+    try:
+        done = run_trim(folder, TOY.relative_to(ROOT))
+        os.environ["SIGNOFF_IBIAS_SCALE"] = "low"
+        garbled = run_trim(tmp_path, TOY.relative_to(ROOT))
+    finally:
+        del os.environ["SIGNOFF_IBIAS_SCALE"]
+    assert done.returncode == 0, done.stderr
+    assert ".param ibias_scale=0.85" in (folder / "sweep.sp").read_text()
+    assert garbled.returncode != 0 and "SIGNOFF_IBIAS_SCALE" in garbled.stderr

@@ -18,7 +18,8 @@ rcode0 drive0 code0 1k
 
 * PTAT REFERENCE
 * 20 uA at 27 C from a source with 10 MOhm output resistance
-bref 0 ibias i=20u*(temper+273.15)/300.15
+.param ibias_scale=1
+bref 0 ibias i=ibias_scale*20u*(temper+273.15)/300.15
 rref ibias 0 10meg
 cref ibias 0 0.2p
 
