@@ -12,8 +12,8 @@ vsup vdd 0 {vdd}
 * The instances and wire loads of lpf_top. Each vcp net is split between the load gates (x side)
 * and the CMFB's diode (y side) for Tian's double injection.
 xcore inp inn xp xn yp yn vcpx_load vcpy_load vdd 0 lpf_core
-xcmfbx xp xn irefx vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 kdiode=20 wint=27u
-xcmfby yp yn irefy vcm vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 kdiode=16 wint=12u
+xcmfbx xp xn irefx vcm vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 ntrack=6 kdiode=20 wint=27u
+xcmfby yp yn irefy inp inn vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 ntrack=4 kdiode=16 wint=12u
 xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd 0 tune_dac
 xbuffer yp yn vbb ibuf outp outn vdd 0 buffer
 xwxp xp 0 cparasitic c=6f
@@ -29,6 +29,8 @@ xwibuf ibuf 0 cparasitic c=15f
 xwvcm vcm 0 cparasitic c=20f
 xwinp inp 0 cparasitic c=10f
 xwinn inn 0 cparasitic c=10f
+xwrefyp inp 0 cparasitic c=10f
+xwrefyn inn 0 cparasitic c=10f
 xwoutp outp 0 cparasitic c=20f
 xwoutn outn 0 cparasitic c=20f
 

@@ -7,9 +7,10 @@ xcore inp inn xp xn yp yn vcpx vcpy vdd vss lpf_core
 * COMMON-MODE FEEDBACK
 * msense sets each loop's proportional gain and kdiode the speed of its vcp node. nref puts each integrator
 * near its reference drain voltage over the corners at code 31. Y's diode current comes partly from the
-* feedforward rings in the core, so its nref is the smaller.
-xcmfbx xp xn irefx vcm vcpx vdd vss cmfb nsense=1 msense=3.2 nref=11 kdiode=20 wint=27u
-xcmfby yp yn irefy vcm vcpy vdd vss cmfb nsense=1 msense=2.0 nref=5.5 kdiode=16 wint=12u
+* feedforward rings in the core, so its nref is the smaller. X is held at vcm, Y at the inputs' common
+* mode, so that gm2 is biased as gm1 whatever the driving stage's common mode.
+xcmfbx xp xn irefx vcm vcm vcpx vdd vss cmfb nsense=1 msense=3.2 nref=11 ntrack=6 kdiode=20 wint=27u
+xcmfby yp yn irefy inp inn vcpy vdd vss cmfb nsense=1 msense=2.0 nref=5.5 ntrack=4 kdiode=16 wint=12u
 
 * TUNING AND BIAS
 xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss tune_dac
@@ -32,6 +33,9 @@ xwibuf ibuf vss cparasitic c=15f
 xwvcm vcm vss cparasitic c=20f
 xwinp inp vss cparasitic c=10f
 xwinn inn vss cparasitic c=10f
+* inputs on to Y's CMFB
+xwrefyp inp vss cparasitic c=10f
+xwrefyn inn vss cparasitic c=10f
 xwoutp outp vss cparasitic c=20f
 xwoutn outn vss cparasitic c=20f
 .ends lpf_top

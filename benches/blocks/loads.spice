@@ -4,8 +4,8 @@
 * its own voltage.
 virefx irefx refx 0
 virefy irefy refy 0
-xcmfbx heldxp heldxn refx vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 kdiode=20 wint=27u
-xcmfby heldyp heldyn refy vcm vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 kdiode=16 wint=12u
+xcmfbx heldxp heldxn refx vcm vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 ntrack=6 kdiode=20 wint=27u
+xcmfby heldyp heldyn refy vcm vcm vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 ntrack=4 kdiode=16 wint=12u
 xwvcpx vcpx 0 cparasitic c=8f
 xwvcpy vcpy 0 cparasitic c=8f
 
