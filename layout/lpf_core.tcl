@@ -251,29 +251,44 @@ rect m4 0.6 [expr {min($y_mid, $y_xo) - 0.15}] 0.8 [expr {max($y_mid, $y_xo) + 0
 via via3 0.7 $y_xo
 
 # CROSS-COUPLED PAIR
-# xnegp and its mirror image xnegn share one source diffusion on the centre
-# line. Each gate crosses to the other side's drain on Metal3 below the X
-# tracks, yn's crossing 0.45 um above yp's.
+# Each side is two of the ring's gate fingers (W 0.38 um, L 0.3 um) in
+# series on one diffusion: the inner device's source goes down to the rail
+# and the outer one's drain sits where the ys track ends. Both gates of a
+# side join on Metal1 and cross to the other side's drain on Metal3 below
+# the X tracks, yn's crossing 0.45 um above yp's.
 box values 0 0 0 0
-magic::gencell sg13g2::sg13_lv_nmos negative w 0.65 l 2 nf 1 guard 0 \
+magic::gencell sg13g2::sg13_lv_nmos negative w 0.38 l 0.3 nf 1 guard 0 \
     viasrc 0 viadrn 0 viagate 0 botc 0 topc 1
 set device [instance list celldef negative]
 select cell negative
 delete
-place $device -$pair $y_n 0
-place $device $pair $y_n 1
-rect m1 -0.13 [expr {$y_n - 0.85}] 0.13 [expr {$y_n - 0.2}]
+set finger 0.68                 ;# gate pitch, the two devices share the contact between them
 set y_ys [expr {$y_n + $offset(ys)}]
 foreach side {-1 1} cross {1.0 0.55} {
-    set x_gate [expr {$side * $pair}]
     set x_drain [expr {2 * $side * $pair}]
+    set x_outer [expr {$x_drain - $side * $finger / 2}]
+    set x_inner [expr {$x_outer - $side * $finger}]
+    set x_source [expr {$x_inner - $side * $finger / 2}]
+    set x_gate [expr {($x_inner + $x_outer) / 2}]
     set y_cross [expr {$y_n + $cross}]
-    rect m1 [expr {$x_gate - 0.15}] [expr {$y_n + 0.375}] [expr {$x_gate + 0.15}] [expr {$y_n + 0.675}]
-    via via1 $x_gate [expr {$y_n + 0.525}]
-    stub $x_gate [expr {$y_n + 0.3}] [expr {$y_n + 1.15}]
-    via via1 $x_drain [expr {$y_n - 0.095}]
-    stub $x_drain [expr {$y_n - 0.25}] [expr {$y_ys + 0.15}]
+    place $device $x_inner $y_n [expr {$side > 0}]
+    place $device $x_outer $y_n [expr {$side > 0}]
+
+    # Source to the rail, drain up to the ys track. The shared contact's pad and
+    # the drain's are lengthened downwards for the Metal1 area rule.
+    rect m1 [expr {$x_source - 0.13}] [expr {$y_n - 0.85}] [expr {$x_source + 0.13}] [expr {$y_n - 0.2}]
+    foreach x [list [expr {$x_inner + $side * $finger / 2}] $x_drain] {
+        rect m1 [expr {$x - 0.13}] [expr {$y_n - 0.45}] [expr {$x + 0.13}] [expr {$y_n + 0.025}]
+    }
+    via via1 $x_drain [expr {$y_n - 0.2}]
+    stub $x_drain [expr {$y_n - 0.35}] [expr {$y_ys + 0.15}]
     via via2 $x_drain $y_ys
+
+    # Gates joined, then across to the other drain
+    rect m1 [expr {min($x_inner, $x_outer) - 0.13}] [expr {$y_n + 0.235}] \
+        [expr {max($x_inner, $x_outer) + 0.13}] [expr {$y_n + 0.555}]
+    via via1 $x_gate [expr {$y_n + 0.4}]
+    stub $x_gate [expr {$y_n + 0.25}] [expr {$y_n + 1.15}]
     via via2 $x_gate $y_cross
     via via2 [expr {-$x_drain}] $y_cross
     track $y_cross [expr {$x_gate + $side * 0.15}] [expr {-$x_drain - $side * 0.15}]

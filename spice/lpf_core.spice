@@ -32,10 +32,14 @@ xffp vcpy xp vss vss sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0
 xffn vcpy xn vss vss sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
 
 * LOSS CANCELLATION AT Y
-* A weak cross-coupled pair takes back part of Y's output conductance, which centres the gain at 10 MHz.
-* Plain devices, because the smallest ring (W/L 5) would be ten times too strong. Each drain is 0.3 fF.
-xnegp yp yn vss vss sg13_lv_nmos w=0.65u l=2u ad=0.22p as=0.22p pd=1.98u ps=1.98u
-xnegn yn yp vss vss sg13_lv_nmos w=0.65u l=2u ad=0.22p as=0.22p pd=1.98u ps=1.98u
+* A cross-coupled pair takes back about half of Y's output conductance, which centres the gain at 10 MHz.
+* Each side is two of the ring's gate fingers (W 0.38 um, L 0.3 um) in series, an eighth of a ring unit
+* at the rings' threshold, so its gm follows the rings' over process, temperature and code. A plain pair
+* at L 2 um (threshold 0.23 V against 0.32 V) cancelled 37 to 77 % of the loss over the corners.
+xnegp yp yn negp vss sg13_lv_nmos w=0.38u l=0.3u ad=0.1292p pd=1.44u as=0.0722p ps=0.76u
+xnegp2 negp yn vss vss sg13_lv_nmos w=0.38u l=0.3u ad=0.0722p pd=0.76u as=0.1292p ps=1.44u
+xnegn yn yp negn vss sg13_lv_nmos w=0.38u l=0.3u ad=0.1292p pd=1.44u as=0.0722p ps=0.76u
+xnegn2 negn yp vss vss sg13_lv_nmos w=0.38u l=0.3u ad=0.0722p pd=0.76u as=0.1292p ps=1.44u
 
 * INTEGRATING CAPACITORS
 * Top plate on the node, so the bottom plate's substrate stray sits on vss. The CMFB's averaging
