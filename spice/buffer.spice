@@ -18,7 +18,7 @@ xrbp gp vbb vss rppd w=0.5u l=233u b=0   ; 461 squares, 120 kOhm at tt, 106 to 1
 xrbn gn vbb vss rppd w=0.5u l=233u b=0
 
 * FOLLOWERS
-* L at the 0.5 um floor for the least Cgs. gm 4.3 mS at tt.
+* L 0.5 um, not the kit minimum of 0.13 um. gm 4.3 mS at tt.
 xfollowp vdd gp outp vss sg13_lv_nmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 xfollown vdd gn outn vss sg13_lv_nmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 

@@ -1,6 +1,6 @@
 * DAC CELL
 
-* One cell is one DAC unit at a quarter of its current (ibias / 48). The
+* One cell is one DAC unit at a third of its current (ibias / 48). The
 * switch stays in series when on, so base, bit and reference cells match.
 .subckt tune_dac_cell out gate on vss
 xsource drain gate vss vss sg13_lv_nmos w=1u l=10u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 10 um2 at gm/Id 11 gives 1.4 % sigma a unit, 8 % of a unit on the 15 to 16 step
@@ -166,14 +166,25 @@ xirefy2 irefy mirror vdd tune_dac_pmos
 xirefy3 irefy mirror vdd tune_dac_pmos
 
 * vbb, a ring diode raised by a PTAT current through rppd
-* Taken from the untrimmed copy, not the DAC. A shift that grew with the code was smallest at ff and low
-* codes, where the follower output fell to 0.16 V, and largest at ss, 85 C and code 31, where vbb
-* passed vdd - 0.15 V.
-xvbb1 vbb copy_mirror vdd tune_dac_pmos
-xvbb2 vbb copy_mirror vdd tune_dac_pmos
-xvbb3 vbb copy_mirror vdd tune_dac_pmos
-xshift vbb shift vss rppd w=0.5u l=32u b=0 ; 16.6 kOhm, 0.25 V at 15 uA
+* The current comes from its own beta multiplier, not from ibias, so the shift is a ratio of two rppd
+* times the multiplier's Vgs difference and does not follow the absolute value of ibias or of the
+* resistors. Fed from ibias, a 20 % error moved the follower output by 50 mV. Nor does it follow the code:
+* a shift from the DAC was smallest at ff and low codes, where the follower output fell to 0.16 V, and
+* largest at ss, 85 C and code 31, where vbb passed vdd - 0.15 V.
+xptat_pdiode ptat_p ptat_p vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=2.72p as=5.44p pd=17.36u ps=34.72u
+xptat_pmirror ptat_n ptat_p vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=2.72p as=5.44p pd=17.36u ps=34.72u
+xptat_ndiode ptat_n ptat_n vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xptat_nwide ptat_p ptat_n ptat_r vss sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u ; 8 times the diode, about 0.1 V across the rppd at 27 C
+xptat_r ptat_r vss vss rppd w=0.5u l=32u b=0 ; matched to the shift, 5.7 uA at tt, 27 C
+xvbb vbb ptat_p vdd vdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.8p as=13.6p pd=43.4u ps=86.8u ; 2.5 times the multiplier
+xshift vbb shift vss rppd w=0.5u l=32u b=0 ; 16.6 kOhm, 0.24 V at 14 uA
 xreplica_vbb shift shift vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; same ring unit as the vcm replica
+
+* start-up of the multiplier
+* start sits near vdd until the NMOS diode conducts, and pulls the PMOS gates down meanwhile.
+xstart_up start vss vdd vdd sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; about 0.1 uA
+xstart_off start ptat_n vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xstart_pull ptat_p start vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ibuf, 12 cells and 1 to 4
 xcascode_copy copy_mirror ibias copy vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 2.5 uA a finger, as in the reference
