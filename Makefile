@@ -90,3 +90,9 @@ model-records: layout
 # with the three corners at once.
 model-hd3: layout
 	$(PYTHON) model/records.py hd3 --out doc/records/model-hd3.md
+
+# Y's net conductance and the gain at codes 0, trimmed and 31 at every corner and both temperature ends,
+# written to doc/records/y-node.md whether the rows hold or not.
+.PHONY: y-node
+y-node: layout
+	$(PYTHON) benches/blocks/y_record.py --out doc/records/y-node.md

@@ -17,6 +17,12 @@ op
 let out_cm_v = (v(outp)+v(outn))/2
 print out_cm_v
 
+* Drain voltage above saturation of the follower sinks and of the PMOS that feeds vbb, no signal.
+* The kit's PMOS reports vds and vdss as magnitudes.
+let sink_headroom_mv = (@n.xdut.xbuffer.xsinkp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xsinkp.nsg13_lv_nmos[vdss]) * 1e3
+let vbb_headroom_mv = (@n.xdut.xdac.xvbb.nsg13_lv_pmos[vds] - @n.xdut.xdac.xvbb.nsg13_lv_pmos[vdss]) * 1e3
+print sink_headroom_mv vbb_headroom_mv
+
 ac dec 200 100k 2g
 let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
 
