@@ -45,6 +45,15 @@ foreach code 0 31
     if $start gt 0
       let tstart = 51n
     end
+    * vbb's current comes from a self-biased multiplier in tune_dac, whose start is timed on the ramp by its
+    * PMOS gate. vbb itself follows more slowly, as it charges the buffer's coupling capacitors.
+    if $start eq 0
+      meas tran ptat_final find v(xdut.xdac.ptat_p) at=1.2u
+      let ptat_error = abs(v(xdut.xdac.ptat_p) - ptat_final)
+      meas tran ptat_last when ptat_error=10m cross=last
+      let ptat_settle_us = (ptat_last - tstart) / 1u
+      print ptat_settle_us
+    end
     meas tran errend find v(error) at=1.2u
     meas tran tlast when v(error)=10m cross=last
     if errend lt 10m
