@@ -71,9 +71,11 @@ xreference47 bias bias vdd vss tune_dac_cell
 xreference48 bias bias vdd vss tune_dac_cell
 
 * DAC cascode
-xcascode_dac mirror ibias dac vss sg13_lv_nmos w=20u l=0.5u ng=5 ad=4.08p as=4.08p pd=26.04u ps=26.04u ; 2.5 uA a finger at code 12, as in the reference
+xcascode_dac mirror ibias dac vss sg13_lv_nmos w=20u l=0.5u ng=5 ad=4.08p as=4.08p pd=26.04u ps=26.04u ; 2.5 uA a finger at 30 units, as in the reference
 
-* base, 18 units
+* base, 17 units
+* One unit fewer than the plan's 18: the loss canceller on Y raised Q, which moved every corner about a code
+* down and left code 0 at ff, -40 C too little room for a high ibias or a driver 20 mV above vcm.
 xbase1 dac bias vdd vss tune_dac_cell
 xbase2 dac bias vdd vss tune_dac_cell
 xbase3 dac bias vdd vss tune_dac_cell
@@ -91,7 +93,6 @@ xbase14 dac bias vdd vss tune_dac_cell
 xbase15 dac bias vdd vss tune_dac_cell
 xbase16 dac bias vdd vss tune_dac_cell
 xbase17 dac bias vdd vss tune_dac_cell
-xbase18 dac bias vdd vss tune_dac_cell
 
 * bit 0, 1 unit
 xbit0_1 dac bias code0 vss tune_dac_cell

@@ -19,7 +19,7 @@ foreach code 0 12 31
   alterparam code=$code
   reset
   op
-  let unit_ua = @n.xdac.xreplica.nsg13_lv_nmos[ids] / (18 + $code) * 1e6
+  let unit_ua = @n.xdac.xreplica.nsg13_lv_nmos[ids] / (17 + $code) * 1e6
   let vcm_v = v(vcm)
   let vbb_v = v(vbb)
   let vbb_headroom_v = v(vdd) - v(vbb)
