@@ -111,3 +111,9 @@ model-hd3: layout
 plots:
 	@if [ -z "$(RUN)" ]; then echo "make plots RUN=FOLDER: name the run to draw from" >&2; exit 2; fi
 	$(PYTHON) doc/plots.py $(RUN) --out doc/plots --hd3 doc/records/model-hd3.md
+
+# Y's net conductance and the gain at codes 0, trimmed and 31 at every corner and both temperature ends,
+# written to doc/records/y-node.md whether the rows hold or not.
+.PHONY: y-node
+y-node: layout
+	$(PYTHON) benches/blocks/y_record.py --out doc/records/y-node.md
