@@ -170,23 +170,32 @@ def correct(text, rings):
             out.append(line)
             continue
 
-        found[model] += 1
         if drain_net == source_net:
-            out.append(line)  # dummy: both sides on one rail, no junction across it
+            found[model] += 1
+            out.append(line)  # dummy: both sides on one rail, no junction across it, its diffusion lumped by Magic
             continue
         try:
             terminals = {side: (number(values[f"a{side}"]) * 1e12, number(values[f"p{side}"]) * 1e6)
                          for side in ("d", "s")}
         except KeyError:
             raise DrainError(f"{name} lacks ad, pd, as or ps")
+
+        # A ring gate has one source arm and, as Magic splits it, half the shared drain. A plain device of the
+        # same W and L (the loss canceller's fingers) has neither and is left alone; the count below still
+        # fails if a ring gate was garbled into one.
         arm = [side for side, (area, perimeter) in terminals.items()
                if abs(area - ring.arm_area) <= AREA_TOLERANCE and abs(perimeter - ring.arm_perimeter) <= LENGTH_TOLERANCE]
-        if len(arm) != 1:
-            raise DrainError(f"{name} has {len(arm)} terminals like a source arm of {ring.cell} "
-                             f"(ad={values['ad']} pd={values['pd']} as={values['as']} ps={values['ps']})")
+        half = [side for side, (area, perimeter) in terminals.items()
+                if abs(area - ring.drain_area / 2) <= AREA_TOLERANCE
+                and abs(perimeter - ring.drain_perimeter / 2) <= LENGTH_TOLERANCE]
+        if len(arm) != 1 or len(half) != 1 or arm == half:
+            out.append(line)
+            continue
+
+        found[model] += 1
 
         # Magic names either terminal first, so the drain is whichever is not the arm
-        side = "s" if arm[0] == "d" else "d"
+        side = half[0]
         share_area = f"{ring.drain_area / ring.gates:.6g}p"
         share_perimeter = f"{ring.drain_perimeter / ring.gates:.6g}u"
         rest = re.sub(rf"\ba{side}=\S+", f"a{side}={share_area}", rest)

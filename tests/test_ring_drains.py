@@ -118,6 +118,21 @@ def test_fingered_device_is_left_as_magic_gives_it(drawn, tmp_path):
     assert area == pytest.approx(0.2888, abs=1e-6)
 
 
+def test_plain_device_of_the_ring_size_is_left_alone(drawn, tmp_path):
+    base = drawn["nmos"]
+    plain = "Xplain a g b vss sg13_lv_nmos ad=0.1292p pd=1.44u as=0.0722p ps=0.76u w=0.38u l=0.3u"
+    lines = base.with_suffix(".spice").read_text().splitlines()
+    last = max(index for index, line in enumerate(lines) if line.startswith("X"))
+    lines.insert(last + 1, plain)
+    netlist = tmp_path / "with_plain.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "corrected.spice"
+    result = run(netlist, base.with_suffix(".gds"), out, RINGS["nmos"])
+    assert result.returncode == 0, result.stderr
+    assert plain in out.read_text().splitlines()
+    assert terminal_sums(out, "d") == pytest.approx((0.2508, 2.08), abs=1e-4)
+
+
 # BAD INPUT
 
 def test_missing_inputs_fail(drawn, tmp_path):
