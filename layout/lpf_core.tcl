@@ -16,7 +16,7 @@ set style ring
 if {[info exists ::env(LPF_DEVICE)]} {set style $::env(LPF_DEVICE)}
 
 set pitch 2.4                   ;# device columns
-set centre 3.9                  ;# |x| of the innermost columns, clear of the cross-coupled pair
+set centre 6.3                  ;# |x| of the innermost unit columns, a dummy column inside them beside the cross-coupled pair
 set pair 1.19                   ;# |x| of each cross-coupled device's centre
 set row_pitch 2.6               ;# PMOS load rows
 set nmos_above 3.6              ;# NMOS row above the last load row, clear of the NWell
@@ -99,8 +99,9 @@ proc slot_x {side slot} {global pitch centre; expr {$side * ($centre + $slot * $
 # Each column is one unit side: its PMOS loads and its NMOS share one drain
 # net, so a Metal4 line up the column joins the drains and only the NMOS
 # row has node tracks. A feedforward column has dummy loads, and its Metal4
-# line runs down instead to the vcpy track of the top load row. The load
-# rows also end in dummies beside the cross-coupled pair. Gates go up on
+# line runs down instead to the vcpy track of the top load row. Every row
+# ends in dummies at both ends, so the innermost gm3 NMOS faces a dummy ring
+# and not the cross-coupled pair. Gates go up on
 # Metal2 to Metal3 tracks at these offsets above a row's centre. The node
 # tracks lie 1.2 um apart with xp and xn furthest apart, to keep the nodes'
 # coupling low.
@@ -111,7 +112,7 @@ foreach y $row_y {
     set cell [expr {$nmos ? "${style}_nmos" : "${style}_pmos"}]
     foreach side {-1 1} {
         set mirror [expr {$side > 0}]
-        for {set slot [expr {$nmos ? 0 : -1}]} {$slot <= $columns} {incr slot} {
+        for {set slot -1} {$slot <= $columns} {incr slot} {
             set x [slot_x $side $slot]
             set xg [expr {$x + $side * 0.41}]
             set yg [expr {$y + 0.41}]
