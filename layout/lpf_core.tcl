@@ -9,8 +9,8 @@ random seed 1
 # and the device style. LPF_DEVICE=fingered swaps every ring for the kit's
 # two-finger device of the same W and L.
 array set units {gm1 4 gm2 3 gq 3 gm3 3 ff 2}
-set cap_x 11.9
-set cap_y 10.4
+set cap_x 12.15
+set cap_y 10.65
 set loads 4
 set style ring
 if {[info exists ::env(LPF_DEVICE)]} {set style $::env(LPF_DEVICE)}

@@ -45,8 +45,8 @@ xnegn2 negn yp vss vss sg13_lv_nmos w=0.38u l=0.3u ad=0.0722p pd=0.76u as=0.1292
 * Top plate on the node, so the bottom plate's substrate stray sits on vss. The CMFB's averaging
 * capacitors (0.25 pF a side) and the devices make up the rest of each node. Y is smaller than X by
 * the follower input seen through the coupling capacitor (about 0.1 pF).
-xcxp xp vss cap_cmim w=11.9u l=11.9u
-xcxn xn vss cap_cmim w=11.9u l=11.9u
-xcyp yp vss cap_cmim w=10.4u l=10.4u
-xcyn yn vss cap_cmim w=10.4u l=10.4u
+xcxp xp vss cap_cmim w=12.15u l=12.15u
+xcxn xn vss cap_cmim w=12.15u l=12.15u
+xcyp yp vss cap_cmim w=10.65u l=10.65u
+xcyn yn vss cap_cmim w=10.65u l=10.65u
 .ends lpf_core
