@@ -15,4 +15,4 @@ With no signal, an operating-point deck run by hand under `signoff sim --schemat
 
 The sense pair's drain sits a PMOS Vsg below the supply. Its mirror is now 12 um wide in two fingers (was 6 um in one, the pull-down's copy scaled with it), which raised the drain by 90 mV. The worst common-mode margin fell from 66.6 to 61.7 deg (cmloop at ff_hot, -40 C, same work tree).
 
-The loads and the feedforward rings are drawn in the core, and their headroom is set by vcm and vcpy, which the rings' current density fixes. A 200 mVpp differential swing takes about 50 mV a side, so on the peaks the loads keep about 20 mV and the feedforward rings touch triode. The sinks and the DAC cascode carry no signal. The filter still works there: HD3 at code 31 is -63.7 dBc at ss_cold, 85 C (hd3 with fixed_code = 31), and the rows hd3_code31, cm_phase_margin_x_code31 and cm_phase_margin_y_code31 hold it in CI. The whole range of 32 codes is usable.
+The loads and the feedforward rings are drawn in the core, and their headroom is set by vcm and vcpy, which the rings' current density fixes. A 200 mVpp differential swing takes about 50 mV a side, so on the peaks the loads keep about 20 mV and the feedforward rings touch triode. The sinks and the DAC cascode carry no signal. The filter still works there: HD3 at code 31 is -62.9 dBc at ss_cold, 85 C, and the X and Y loops keep 101.3 and 75.5 deg (hd3 with fixed_code = 31 and cmloop, `signoff sim` on commit fa7740a). The rows hd3_code31, cm_phase_margin_x_code31 and cm_phase_margin_y_code31 hold it in CI. The whole range of 32 codes is usable.

@@ -18,4 +18,4 @@ Part of each CMFB's reference sink now takes its gate from the pins' mean as wel
 
 ## What is left
 
-The gain still moves by about 0.1 dB for 20 mV. gm2 rises with the driver's common mode, while gq and the loss at Y do not, so the loss term gx gy / (gm2 gm3) shrinks by the same ratio. That part follows from Y's finite DC gain. The rows gain_10m_cm_low and gain_10m_cm_high (bench drive_cm, limits -0.75 to +0.75 dB) hold it at every corner and both temperature ends, each trimmed at its own offset.
+The gain still moves by about 0.1 dB for 20 mV. gm2 rises with the driver's common mode, while gq and the loss at Y do not, so the loss term gx gy / (gm2 gm3) shrinks by the same ratio. That part follows from Y's finite DC gain. The rows gain_10m_cm_low and gain_10m_cm_high (bench drive_cm, limits -0.75 to +0.75 dB) hold it at every corner and both temperature ends, each trimmed at its own offset. On commit fa7740a (`signoff sim` at each corner) the gain lay between -0.32 and +0.41 dB and the peaking at 0.71 dB or less. At ff, -40 C a driver 20 mV above vcm needs code 0, so the trim range, not the gain, bounds the driver's common mode there.

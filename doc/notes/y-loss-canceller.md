@@ -8,6 +8,6 @@ Each side of the pair is now two of the ring's gate fingers (W 0.38 um, L 0.3 um
 
 A pair biased through a tail from the DAC was tried as well, in runs by hand on scratch copies of the extracted netlist. It made the cancellation independent of Y's common mode, but tracked the loads no better over code and temperature, and it needs either a core port or two more sinks on X in the core.
 
-In the same runs, at every corner and both temperature ends, the stacked pair cancelled 41 to 55 % of the loss at codes 0 and 31, except at ss, 85 C and code 31 (28 %), where the loads near triode raise the loss. The net conductance spread from 23 to 101 uS a side, and the gain at the trimmed codes from -0.31 to +0.32 dB. The canceller raised Q slightly, so every corner now trims about one code lower, and the trim range is no longer centred (code 0 at ff, -40 C reaches 228.9 MHz, code 31 at ss, 85 C 278.4 MHz, trim bench on commit 4bec758).
+In the same runs, at every corner and both temperature ends, the stacked pair cancelled 41 to 55 % of the loss at codes 0 and 31, except at ss, 85 C and code 31 (28 %), where the loads near triode raise the loss. The net conductance spread from 23 to 101 uS a side, and the gain at the trimmed codes from -0.31 to +0.32 dB. The canceller raised Q slightly, so every corner trimmed about one code lower, and the range was no longer centred (code 0 at ff, -40 C reached 228.9 MHz, code 31 at ss, 85 C 278.4 MHz, trim bench on commit 4bec758). The DAC's base went from 18 to 17 units, which puts them at 221.3 and 277.3 MHz (commit 53ab119).
 
 `make y-node` writes Y's net conductance and the gain at codes 0, trimmed and 31 at every corner into the Y node record.
