@@ -17,7 +17,7 @@ if {[info exists ::env(LPF_DEVICE)]} {set style $::env(LPF_DEVICE)}
 
 set pitch 2.4                   ;# device columns
 set centre 6.3                  ;# |x| of the innermost unit columns, a dummy column inside them beside the cross-coupled pair
-set pair 1.19                   ;# |x| of each cross-coupled device's centre
+set pair 1.19                   ;# half the |x| of each cross-coupled side's drain
 set row_pitch 2.6               ;# PMOS load rows
 set nmos_above 3.6              ;# NMOS row above the last load row, clear of the NWell
 set gap 2.0                     ;# half the space between the capacitors of a pair
