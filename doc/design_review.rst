@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, a second set of cases
 came later from a reading of the plan and the specification, a third from the review of the
-first landing, and a fourth from the controller's and the model's first runs. Each row gives the failing case, its
+first landing, a fourth from the controller's and the model's first runs, and a fifth from a review of
+the signed-off macro, which read the netlists, the layout, the extraction and the views and ran the
+circuit outside the fixture's ideal conditions. Each row gives the failing case, its
 severity, what was done, and the test or run that covers it. Rows marked open stand in
 ``signoff/pending``.
 
@@ -34,7 +36,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
    * - 3
      - Trim range centred on code 16 leaves no code at the slow, hot corner.
      - blocks
-     - N0 = 18 and the unit set for 250 MHz near code 12 at tt, 27 C.
+     - N0 = 18 and the unit set for 250 MHz near code 12 at tt, 27 C (N0 = 17 since the fifth review, case 2).
      - trim at both temperature ends of every corner prints fc at codes 0 and 31.
    * - 4
      - Controller at the ends of the range: 11111 + 1 wraps, and 00000 is never measured.
@@ -211,3 +213,111 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        filter's own operating point gives at the same code. The error fell to 0.1 %.
      - model at every corner (model_fc, model_code).
 
+.. list-table:: Fifth review, of the signed-off macro
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The gain at 10 MHz followed the driving stage's common mode, because gm1's gates follow the
+       driver while Y, and so gm2's gates, was held at vcm. 20 mV off vcm moved the gain by about
+       0.9 dB at tt, and the row failed at ff, -40 C beyond +14 mV.
+     - risks rows
+     - Y's CMFB refers Y to the inputs' mean (refp and refn through rppd), and part of each
+       reference sink follows the same mean. X stays on vcm. Not AC coupling, whose re-bias node
+       would outlast a 1 us wake-up.
+     - drive_cm: gain_10m_cm_low, gain_10m_cm_high (0.25 dB inside the limits), peaking and trim
+       found at 20 mV below and above vcm, every corner, both temperature ends, each trimmed at its
+       offset (note on the driver's common mode).
+   * - 2
+     - The cross-coupled pair on Y (L 2 um) did not follow the rings' threshold: it cancelled 25 to
+       79 % of Y's loss over corners and codes, a process and temperature term in the gain.
+     - margin
+     - Each side is two of the ring's gate fingers (W 0.38 um, L 0.3 um) in series, at the rings'
+       threshold and current density. The DAC's base went from 18 to 17 units to keep the codes
+       where they were.
+     - Y node record (``make y-node``): Y's net conductance at codes 0, trimmed and 31, and the gain
+       at codes 0 and 31, every corner; gain_10m rows (note on the Y loss canceller).
+   * - 3
+     - At ss, 85 C and code 31 the CMFB sense pair kept 46 mV from triode, the reference sinks 50 and
+       56 mV, the feedforward rings 51 mV, the loads 70 mV. The spare range counted at code 31 was
+       real only if the filter worked there.
+     - risks rows
+     - The sense mirror is twice as wide, which gives the sense pair 133 mV. The loads and
+       feedforward rings are set by the rings' current density and keep their headroom; the filter
+       works there, so the whole range of 32 codes is usable.
+     - hd3_code31, cm_phase_margin_x_code31 and cm_phase_margin_y_code31 at ss_cold, 85 C (note on
+       the headroom at code 31).
+   * - 4
+     - The output common mode followed ibias (0.184 V at 0.8 times at ff, -40 C, 0.388 V at 1.2
+       times at ss, 85 C), and the trim range bounds the tolerance at the other two pairings.
+     - risks rows
+     - vbb's shift comes from its own beta multiplier, independent of ibias and of the resistor
+       corner. ibias is specified at +-10 %, the largest that the range holds with mismatch. The
+       MIMs are centred between the two pairings that bind the range.
+     - trim_found_ibias_*, fc_trimmed_ibias_* at the binding pairings; out_cm, gain and HD3 rows at
+       the pairings that bind the sinks and vbb; ptat_settle; the mismatch record in the note on the
+       ibias tolerance.
+   * - 5
+     - Magic gives each of a ring's four gates half the shared drain, so the signed-off netlist held
+       every ring drain twice: about 12 fF a side too much at X and 3.6 fF at Y, and the silicon's
+       cutoff about 1 % above the signed-off one.
+     - risks rows
+     - ``layout/ring_drains.py`` measures the ring cell in the GDS and gives each gate a quarter of
+       the drain in Magic's netlist. lpf_core is signed off on that netlist (``extracted``), and the
+       filter includes it (``netlist``). The MIMs are re-centred on it.
+     - tests/test_ring_drains.py on the isolated rings and a two-finger device against the GDS;
+       ``signoff run signoff/lpf_core.toml``; every filter row (note on the ring drain).
+   * - 6
+     - The documents claimed that the ring saves junction capacitance, while with the drain counted
+       once it saves about 1.5 fF a side at X in the devices.
+     - text
+     - The split of X and Y (MIM, gates, junctions, overlap, wiring) is measured for the ring and
+       the fingered core from one bench and written in the README, the datasheet and the core's
+       layout note.
+     - core_split at tt, both cores.
+   * - 7
+     - A tester that answers near the boundary can disagree with itself, and the trim then ended in
+       fail with code + 1 (above 250 MHz) on the pins. rst_n was released asynchronously, and the
+       answer inputs were timed against clk although the RTL takes them as asynchronous.
+     - risks rows
+     - A check that would fail is asked once more, and fails only if both answers agree. Every fail
+       leaves the search's result on the pins. rst_n is released through two flip-flops, and the
+       answer inputs are asynchronous to clk with a one-period max delay.
+     - rtl cases flipped_*, missing_next*, garbled_code_again, reset_in_search; the flow; cosim
+       with a 3.7 us transient (notes on the repeated check and on the reset and clock).
+   * - 8
+     - The model was compared with the transistors only at its fit code, and the unit counts went
+       to a log, one of them with the wrong sign.
+     - margin
+     - Rows hold the model's cutoff at codes 0 and 31 within 3 % with the node terms of the trimmed
+       code, and the unit counts within 3 %. The signs are corrected.
+     - model at every corner: model_fc_code0, model_fc_code31, model_gm2_units, model_gm3_units
+       (note on the unit counts).
+   * - 9
+     - ``make typical`` stopped on a fresh clone, and two model records came from trees with
+       changes.
+     - text
+     - typical draws the layout first. model/records.py refuses a tree with changes, and
+       ``make plots`` redraws the datasheet's plots from a named run. The records are regenerated
+       on a clean commit.
+     - a fresh-clone ``make typical``; the unit tests of records.py and plots.py.
+   * - 10
+     - The unit order came from a greedy search, and the innermost gm3 unit faced the cross-coupled
+       pair instead of a ring.
+     - margin
+     - The order is a literal list with each kind's centroid. The NMOS row has a dummy ring column
+       inside the innermost units, so every unit faces a ring. The centroid offset and the
+       unsimulated gradients are stated in the core's layout note.
+     - DRC and LVS of lpf_core.
+   * - 11
+     - The core's own rule rows stood in the pending list, because the analog kind takes no figure
+       from a bench that reads no netlist.
+     - text
+     - The rules bench and its rows moved into the filter's configuration (kind models), and
+       lpf_core ends SIGNOFF PASS.
+     - rules in signoff/filter.toml.

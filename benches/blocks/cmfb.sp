@@ -29,8 +29,8 @@ xgm2_3 faryp faryn xp xn vcpx vdd 0 gm_cell
 xgq_1 xp xn xp xn vcpx vdd 0 gm_cell
 xgq_2 xp xn xp xn vcpx vdd 0 gm_cell
 xgq_3 xp xn xp xn vcpx vdd 0 gm_cell
-xcxp xp 0 cap_cmim w=11.9u l=11.9u
-xcxn xn 0 cap_cmim w=11.9u l=11.9u
+xcxp xp 0 cap_cmim w=12.15u l=12.15u
+xcxn xn 0 cap_cmim w=12.15u l=12.15u
 xcmfbx xp xn irefx vcm vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 ntrack=6 kdiode=20 wint=27u
 
 * X's next stage is gm3, whose outputs are held at vcm here.
@@ -43,8 +43,8 @@ xnextx_3 xn xp drive drive vdd vdd 0 gm_cell
 xgm3_1 farxn farxp yp yn vcpy vdd 0 gm_cell
 xgm3_2 farxn farxp yp yn vcpy vdd 0 gm_cell
 xgm3_3 farxn farxp yp yn vcpy vdd 0 gm_cell
-xcyp yp 0 cap_cmim w=10.4u l=10.4u
-xcyn yn 0 cap_cmim w=10.4u l=10.4u
+xcyp yp 0 cap_cmim w=10.65u l=10.65u
+xcyn yn 0 cap_cmim w=10.65u l=10.65u
 xffp vcpy farxp 0 0 sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
 xffn vcpy farxn 0 0 sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
 xcmfby yp yn irefy inp inn vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 ntrack=4 kdiode=16 wint=12u
