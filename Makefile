@@ -117,3 +117,17 @@ plots:
 .PHONY: y-node
 y-node: layout
 	$(PYTHON) benches/blocks/y_record.py --out doc/records/y-node.md
+
+# The trim at the two pairings that bind the ibias tolerance, over ten mismatch samples each, written to
+# doc/records/ibias-tolerance.md whether the trim is found or not. About 10 CPU-minutes a pairing.
+.PHONY: ibias-tolerance
+IBIAS_CASES = high:ff_hot:-40:1.1 low:ss_cold:85:0.9
+ibias-tolerance: layout
+	@rm -rf build/ibias-tolerance; mkdir -p build/ibias-tolerance
+	@printf '%s\n' $(IBIAS_CASES) | xargs -P 2 -I CASE sh -c 'set -- $$(echo CASE | tr : " "); \
+	  signoff sim signoff/filter.toml trim --corner $$2 --at temp=$$3 --at ibias_scale=$$4 --samples 10 -j 1 \
+	    --out build/ibias-tolerance/$$1 >build/ibias-tolerance/$$1.log 2>&1; echo $$? >build/ibias-tolerance/$$1.rc'
+	@{ echo "# Trim at the ends of the ibias tolerance over mismatch"; echo; \
+	   echo "Written by \`make ibias-tolerance\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ', with changes outside doc/'). Each line is the trim bench's print for one run: the nominal draw, then the mismatch samples, at ibias 1.1 times at ff_hot, -40 C and 0.9 times at ss_cold, 85 C."; \
+	   for case in high low; do echo; echo "## ibias $$case (exit status $$(cat build/ibias-tolerance/$$case.rc))"; echo; \
+	     grep '^trim ' build/ibias-tolerance/$$case.log | sed 's/^/    /'; done; } >doc/records/ibias-tolerance.md
