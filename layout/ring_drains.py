@@ -12,9 +12,9 @@ GATPOLY = (5, 0)
 
 AREA_TOLERANCE = 1e-4   # um2
 LENGTH_TOLERANCE = 1e-3  # um
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-DEVICE = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
-PARAMETER = re.compile(r"(\w+)=(\S+)")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?")
 
 
 class DrainError(Exception):
@@ -32,21 +32,24 @@ class Ring:
     drain_perimeter: float  # um, gate edges included, as Magic and the model count it
     arm_area: float
     arm_perimeter: float
-    placed: int
+    drain: db.Region      # in the cell's own frame
+    placements: list      # db.ICplxTrans of each placement into the top cell
 
 
 # GDS
 
 def number(text):
-    """A SPICE value with an optional scale suffix."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    """A SPICE value with an optional scale factor."""
+    # SPICE ignores unit letters after the scale factor (0.1254pF), but Magic never writes them, so a letter
+    # there is taken as a garbled value and refused.
+    match = VALUE.fullmatch(text.strip().lower())
     if not match:
         raise DrainError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def measure_ring(layout, top, cell_name, model):
-    """The ring cell's shared drain, its gates and its source arms, and how often the cell is placed."""
+    """The ring cell's shared drain, its gates and its source arms, and where the cell is placed."""
     if not layout.has_cell(cell_name):
         raise DrainError(f"the GDS has no cell {cell_name}")
     cell = layout.cell(cell_name)
@@ -99,19 +102,49 @@ def measure_ring(layout, top, cell_name, model):
         raise DrainError(f"{cell_name} has unequal source arms")
 
     return Ring(cell_name, model, count, width, lengths[0], drain.area() * dbu * dbu, drain.perimeter() * dbu,
-                arm_areas[0], arm_perimeters[0], placements(layout, top, cell))
+                arm_areas[0], arm_perimeters[0], drain, placements(top, cell))
 
 
-def placements(layout, top, cell):
+def placements(top, cell):
+    """The transformation of every placement of the cell, at any depth, into the top cell."""
     if cell.cell_index() == top.cell_index():
-        return 1
+        return [db.ICplxTrans()]
     iterator = top.begin_instances_rec()
     iterator.targets = [cell.cell_index()]
-    found = 0
+    found = []
     while not iterator.at_end():
-        found += 1
+        found.append(iterator.trans() * iterator.inst_trans())
         iterator.next()
     return found
+
+
+def check_shared(layout, top, rings):
+    """Fail unless every diffusion piece touched by more than two gates is the drain of a listed ring placement."""
+    def flat(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    activ = flat(ACTIV)
+    gates = activ & flat(GATPOLY)
+    shared = (activ - gates).interacting(gates, 3)
+    drains = db.Region()
+    for ring in rings:
+        for trans in ring.placements:
+            drains += ring.drain.transformed(trans)
+    drains.merge()
+
+    def where(region):
+        centre = next(region.each()).bbox().center()
+        return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f}) um"
+
+    outside = shared.not_interacting(drains)
+    if not outside.is_empty():
+        listed = ", ".join(ring.cell for ring in rings) or "none"
+        raise DrainError(f"{outside.count()} diffusion pieces shared by more than two gates lie in no placement of "
+                         f"the listed ring cells ({listed}), one near {where(outside)}")
+    differ = shared ^ drains
+    if not differ.is_empty():
+        raise DrainError(f"a placed ring's drain is not its cell's drain in the flat layout, near {where(differ)}")
 
 
 def load_gds(path):
@@ -151,32 +184,40 @@ def correct(text, rings):
     devices = 0
 
     for line in logical_lines(text):
-        match = DEVICE.match(line)
-        if not match:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
             out.append(line)
             continue
         devices += 1
-        name, drain_net, _, source_net, _, model, rest = match.groups()
-        ring = by_model.get(model)
-        if ring is None:
+        if not any(word in by_model for word in words[1:]):
             out.append(line)
             continue
-        values = dict(PARAMETER.findall(rest))
-        try:
-            width, length = number(values["w"]) * 1e6, number(values["l"]) * 1e6
-        except KeyError:
+
+        # NAME DRAIN GATE SOURCE BODY MODEL KEY=VALUE ...
+        if (len(words) < 6 or words[5] not in by_model or any("=" in word for word in words[1:6])
+                or any("=" not in word for word in words[6:])):
+            raise DrainError(f"cannot read the device line {line!r}")
+        name, drain_net, gate_net, source_net, body_net, model = words[:6]
+        ring = by_model[model]
+        values = {}
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            values[key.lower()] = number(value)
+        if "w" not in values or "l" not in values:
             raise DrainError(f"{name} has no w or l")
+        width, length = values["w"] * 1e6, values["l"] * 1e6
         if abs(width - ring.width) > LENGTH_TOLERANCE or abs(length - ring.length) > LENGTH_TOLERANCE:
             out.append(line)
             continue
 
-        if drain_net == source_net:
+        # A dummy has every terminal on its body's rail, and Magic lumps its diffusion into that rail, so it
+        # holds no half drain. Drain and source on one net with the gate elsewhere is no dummy.
+        if drain_net == gate_net == source_net == body_net:
             found[model] += 1
-            out.append(line)  # dummy: both sides on one rail, no junction across it, its diffusion lumped by Magic
+            out.append(line)
             continue
         try:
-            terminals = {side: (number(values[f"a{side}"]) * 1e12, number(values[f"p{side}"]) * 1e6)
-                         for side in ("d", "s")}
+            terminals = {side: (values[f"a{side}"] * 1e12, values[f"p{side}"] * 1e6) for side in ("d", "s")}
         except KeyError:
             raise DrainError(f"{name} lacks ad, pd, as or ps")
 
@@ -196,20 +237,22 @@ def correct(text, rings):
 
         # Magic names either terminal first, so the drain is whichever is not the arm
         side = half[0]
-        share_area = f"{ring.drain_area / ring.gates:.6g}p"
-        share_perimeter = f"{ring.drain_perimeter / ring.gates:.6g}u"
-        rest = re.sub(rf"\ba{side}=\S+", f"a{side}={share_area}", rest)
-        rest = re.sub(rf"\bp{side}=\S+", f"p{side}={share_perimeter}", rest)
-        out.append(line[:match.start(7)] + rest)
+        share = {f"a{side}": f"{ring.drain_area / ring.gates:.6g}p",
+                 f"p{side}": f"{ring.drain_perimeter / ring.gates:.6g}u"}
+        for index, word in enumerate(words[6:], 6):
+            key = word.partition("=")[0].lower()
+            if key in share:
+                words[index] = f"{key}={share[key]}"
+        out.append(" ".join(words))
         corrected[model] += 1
 
     if not devices:
         raise DrainError("the netlist holds no device")
     for ring in rings:
-        expected = ring.gates * sum(other.placed for other in rings if other.model == ring.model)
+        expected = ring.gates * len(ring.placements)
         if found[ring.model] != expected:
             raise DrainError(f"{found[ring.model]} {ring.model} devices of W {ring.width:g} um, "
-                             f"against {expected} gates in {ring.placed} placements of {ring.cell}")
+                             f"against {expected} gates in {len(ring.placements)} placements of {ring.cell}")
         if corrected[ring.model] % ring.gates:
             raise DrainError(f"{corrected[ring.model]} corrected drains of {ring.cell}, "
                              f"not a multiple of its {ring.gates} gates")
@@ -237,6 +280,7 @@ def main():
             if not cell or not model:
                 raise DrainError(f"--ring {entry!r} is not CELL=MODEL")
             rings.append(measure_ring(layout, top, cell, model))
+        check_shared(layout, top, rings)
         lines, found, corrected = correct(text, rings)
     except DrainError as error:
         print(f"ring_drains: {error}", file=sys.stderr)
@@ -248,9 +292,9 @@ def main():
     Path(arguments.out).write_text("\n".join(lines) + "\n")
     for ring in rings:
         print(f"{ring.cell}: drain {ring.drain_area:.4f} um2 and {ring.drain_perimeter:.3f} um on {ring.gates} gates "
-              f"of {ring.width:g} by {ring.length:g} um, placed {ring.placed} times; {found[ring.model]} devices, "
-              f"{corrected[ring.model]} drains set to {ring.drain_area / ring.gates:.4f} um2 and "
-              f"{ring.drain_perimeter / ring.gates:.3f} um")
+              f"of {ring.width:g} by {ring.length:g} um, placed {len(ring.placements)} times; "
+              f"{found[ring.model]} devices, {corrected[ring.model]} drains set to "
+              f"{ring.drain_area / ring.gates:.4f} um2 and {ring.drain_perimeter / ring.gates:.3f} um")
     return 0
 
 
