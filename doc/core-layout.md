@@ -46,12 +46,18 @@ Magic gives every device that shares a diffusion region half of the region. The 
 Sign-off therefore simulates our own netlist. `make layout` draws the core and then, for each core:
 
 1. `signoff extract signoff/lpf_core.toml lpf_core -D extracted=` writes Magic's flat netlist to build/magic/ring (or build/magic/fingered). It refuses a layout that fails LVS.
-2. `layout/ring_drains.py` measures the ring cells ring_nmos and ring_pmos in the GDS: the diffusion between the gates that is shared by more than two gates, its area and perimeter, the width and length of each gate, and the source arms. Every device of that model, width and length is a ring gate. The terminal that matches a source arm is left alone, and the other is given a quarter of the drain (0.0627 um² and 0.52 um). Magic names either terminal first, so both orders are handled. Devices with drain and source on one rail are the dummies and stay as they are. The count of ring gates must equal four times the placements of the cell in the GDS, or the script fails.
+2. `layout/ring_drains.py` measures the ring cells ring_nmos and ring_pmos in the GDS: the diffusion between the gates that is shared by more than two gates, its area and perimeter, the width and length of each gate, and the source arms. Every device of that model, width and length is a ring gate. The terminal that matches a source arm is left alone, and the other is given a quarter of the drain (0.0627 um² and 0.52 um). Magic names either terminal first, so both orders are handled. Devices with gate, drain and source all on their body's rail are the dummies and stay as they are. The count of ring gates must equal four times the placements of the cell in the GDS, or the script fails. Before that, the script flattens the top cell and finds every piece of diffusion that more than two gates touch. Each must be the drain of a placement of a listed ring cell, at any depth of the hierarchy, and each such drain must be exactly its cell's drain. A ring cell left off the command line therefore fails, and so does the ring core with no ring named. The fingered core has no such piece (the shared drain of a two-finger device touches two gates), so it passes with none.
 3. The result is written to build/layout/lpf_core.spice (and lpf_core_fingered.spice, which has no ring and is Magic's netlist with a note added).
 
 signoff/lpf_core.toml signs off on this netlist through its `extracted` key, which holds it to the schematic and to at least half of Magic's capacitance, and signoff/filter.toml includes the same file through the lpf_core cell's `netlist` key. The filter's configuration does not hold it to the schematic again, because the planted fault unit_ring_width changes the unit's schematic alone. A netlist held to that schematic gives every row no value, and model_fc could then not catch the fault.
 
-tests/test_ring_drains.py draws the isolated ring NMOS and PMOS with `layout/ring_devices.tcl` and the kit's two-finger NMOS with tests/cases/fingered_device.tcl, extracts them with Magic and measures the shared drain in each GDS with KLayout. On the rings Magic's netlist holds twice the measured drain and the corrected one exactly the drain (0.2508 um², 2.08 um), with the source arms unchanged. On the two-finger device Magic's netlist already holds the measured drain (0.2888 um², 2.28 um) and is left alone. A missing or unreadable input, a ring cell that is not in the GDS, a ring device with no source arm, a missing device and an empty netlist all fail.
+tests/test_ring_drains.py draws the isolated ring NMOS and PMOS with `layout/ring_devices.tcl` and the kit's two-finger NMOS with tests/cases/fingered_device.tcl, extracts them with Magic and measures the shared drain in each GDS with KLayout. On the rings Magic's netlist holds twice the measured drain and the corrected one exactly the drain (0.2508 um², 2.08 um), with the source arms unchanged. On the two-finger device Magic's netlist already holds the measured drain (0.2888 um², 2.28 um) and is left alone. A missing or unreadable input (an absent, empty, text or truncated GDS), a ring cell that is not in the GDS, a ring device with no source arm, a missing device and an empty netlist all fail. Values are read as SPICE reads them, with every scale factor (1.254e-13, 125.4F and 125400a all pass), and unit letters after the scale factor or any other garble fail. A value with no scale factor is in metres, so ad=0.1254 matches no ring gate and fails on the count. A device with drain and source on the rail but its gate elsewhere is corrected as a ring gate, and only one with every terminal on its body's net is a dummy.
+
+The same file checks the hierarchy and the core:
+
+- The isolated ring is placed twice in a sub-cell, which is placed twice (mirrored and turned), with one more ring beside it. Magic extracts it flat (tests/cases/extract_gds.tcl), and every one of the five drains is counted once. The same GDS with one ring flattened into the top cell, or with one drain widened by Activ in the top cell, fails.
+- The test runs `make layout` itself. On the ring core, the run with the PMOS ring left out, with the NMOS ring left out and with no ring all fail. The fingered core passes with no ring and keeps Magic's netlist.
+- On each side of X of both cores, KLayout joins the diffusion, contacts and metals of the flattened GDS into nets, and the diffusion on the net under the xp or xn label must equal the AD and AS on that net in our netlist. Magic's netlist must hold the pieces that more than two gates touch once more (50 ring drains a side on the ring core, none on the fingered core).
 
 ## Integrating-node capacitance
 
