@@ -39,6 +39,15 @@ build/cosim/cosim.vvp: $(COSIM_SOURCES)
 typical: layout
 	signoff sim signoff/filter.toml trim --corner tt --samples 0
 
+# Every MOS of the macro and of each bench deck against the kit's device generator limits, with the macro's
+# table of sizes. The unit tests hold the same check.
+.PHONY: device-limits
+device-limits:
+	@status=0; \
+	$(PYTHON) benches/device_limits.py --table --subckt lpf_top spice/*.spice || status=1; \
+	$(PYTHON) benches/device_limits.py benches/*.sp benches/blocks/*.sp || status=1; \
+	exit $$status
+
 # Block benches at the crossings of the ranges, outside CI. Two cases run at once, one ngspice each.
 .PHONY: crossings
 crossings: layout

@@ -1,0 +1,3 @@
+Garbled expression
+xm d g 0 0 sg13_lv_nmos w=1u l={0.5u*}
+.end

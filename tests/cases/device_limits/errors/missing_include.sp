@@ -1,0 +1,3 @@
+Missing include file
+.include nofile.spice
+.end

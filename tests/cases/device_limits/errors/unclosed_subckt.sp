@@ -1,0 +1,4 @@
+Subcircuit with no end
+.subckt cell a b
+xm a b 0 0 sg13_lv_nmos w=1u l=0.5u
+.end

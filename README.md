@@ -117,6 +117,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `make test` | unit tests of the measurements, the layouts, our own rule check on the core, then `signoff run` on every configuration (what CI runs) |
 | `make typical` | the trim search and the trimmed cutoff at the typical corner |
+| `make device-limits` | every MOS of lpf_top and of each bench deck against the kit's device generators (0.15 to 10 um a finger, L 0.13 to 10 um), with a table of the macro's device sizes (benches/device_limits.py) |
 | `make layout` | draws the ring test devices, the core and its fingered variant into build/layout |
 | `make crossings` | the block benches and the trim sweep at the crossings of the ranges, outside CI, written to doc/crossings.md |
 | `make flow` | the kit's stock OpenROAD flow on trim_sar into build/flow |
