@@ -101,12 +101,13 @@ model-params:
 	cp build/model-params/spec/model/tt/params.txt model/params_tt.txt
 	sed -i '1a # Copied from the model bench at tt by `make model-params`, for the controller'"'"'s testbench.' model/params_tt.txt
 
-# Records of the model too long for CI, written to doc/records whether they meet the limits or not.
+# Records of the model too long for CI, written to doc/records whether they meet the limits or not (exit 2). A
+# record that refuses, a tree with changes among them, stops the target.
 .PHONY: model-records model-hd3
 model-records: layout
-	-$(PYTHON) model/records.py calibration --out doc/records/model-calibration.md
-	-$(PYTHON) model/records.py grid --out doc/records/model-grid.md
-	-$(MAKE) model-hd3
+	$(PYTHON) model/records.py calibration --out doc/records/model-calibration.md || [ $$? -eq 2 ]
+	$(PYTHON) model/records.py grid --out doc/records/model-grid.md || [ $$? -eq 2 ]
+	$(PYTHON) model/records.py hd3 --out doc/records/model-hd3.md || [ $$? -eq 2 ]
 
 # HD3 against amplitude: the model's cubic term fitted to the transistors at each corner, about 18 minutes
 # with the three corners at once.
@@ -127,16 +128,9 @@ plots:
 y-node: layout
 	$(PYTHON) benches/blocks/y_record.py --out doc/records/y-node.md
 
-# The trim at the two pairings that bind the ibias tolerance, over ten mismatch samples each, written to
-# doc/records/ibias-tolerance.md whether the trim is found or not. About 10 CPU-minutes a pairing.
+# The trim at the two pairings of ibias and the driver's common mode that bind the trim range, over ten
+# mismatch samples each, written to doc/records/ibias-tolerance.md whether the trim holds or not. It refuses a
+# tree with changes. About 10 CPU-minutes a pairing, the two at once.
 .PHONY: ibias-tolerance
-IBIAS_CASES = high:ff_hot:-40:1.1 low:ss_cold:85:0.9
 ibias-tolerance: layout
-	@rm -rf build/ibias-tolerance; mkdir -p build/ibias-tolerance
-	@printf '%s\n' $(IBIAS_CASES) | xargs -P 2 -I CASE sh -c 'set -- $$(echo CASE | tr : " "); \
-	  signoff sim signoff/filter.toml trim --corner $$2 --at temp=$$3 --at ibias_scale=$$4 --samples 10 -j 1 \
-	    --out build/ibias-tolerance/$$1 >build/ibias-tolerance/$$1.log 2>&1; echo $$? >build/ibias-tolerance/$$1.rc'
-	@{ echo "# Trim at the ends of the ibias tolerance over mismatch"; echo; \
-	   echo "Written by \`make ibias-tolerance\` on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ', with changes outside doc/'). Each line is the trim bench's print for one run: the nominal draw, then the mismatch samples, at ibias 1.1 times at ff_hot, -40 C and 0.9 times at ss_cold, 85 C."; \
-	   for case in high low; do echo; echo "## ibias $$case (exit status $$(cat build/ibias-tolerance/$$case.rc))"; echo; \
-	     grep '^trim ' build/ibias-tolerance/$$case.log | sed 's/^/    /'; done; } >doc/records/ibias-tolerance.md
+	$(PYTHON) benches/tolerance_record.py --jobs 2

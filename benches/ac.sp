@@ -17,6 +17,10 @@ op
 let out_cm_v = (v(outp)+v(outn))/2
 print out_cm_v
 
+* Inputs' common mode against the internal reference, what the vcm servo leaves
+let input_cm_error_mv = ((v(inp)+v(inn))/2 - v(xdut.vref)) * 1e3
+print input_cm_error_mv
+
 * Drain voltage above saturation of the follower sinks and of the PMOS that feeds vbb, no signal.
 * The kit's PMOS reports vds and vdss as magnitudes.
 let sink_headroom_mv = (@n.xdut.xbuffer.xsinkp.nsg13_lv_nmos[vds] - @n.xdut.xbuffer.xsinkp.nsg13_lv_nmos[vdss]) * 1e3

@@ -25,9 +25,10 @@ vsup vdd 0 {vdd}
 .param tstart=40n
 
 * DRIVING STAGE
-* Both tones in series on each side, common mode from vcm, 200 Ohm a side. The 10 MHz tone starts 3.7 deg
-* early, the lead of the output coupling (0.65 MHz at tt), so that it enters the coupling without a slow tail.
-edrv drv 0 vcm 0 1
+* Both tones in series on each side, on the driving stage's common mode, 200 Ohm a side. The 10 MHz tone
+* starts 3.7 deg early, the lead of the output coupling (0.65 MHz at tt), so that it enters the coupling
+* without a slow tail.
+.include driver_cm.spice
 vrefp refp drv dc 0 ac 0.5 sin(0 {tone/4} {fref} 0 0 -3.7)
 vtestp sigp refp dc 0 sin(0 {tone/4} {ftest})
 vrefn refn drv dc 0 ac 0.5 180 sin(0 {-tone/4} {fref} 0 0 -3.7)

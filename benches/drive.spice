@@ -9,10 +9,7 @@
 .param vamp=0   ; differential peak to peak
 .param fin=10meg
 
-* driving stage, output common mode taken from vcm, cm_offset away from it
-.param cm_offset=0
-edrv drvcm 0 vcm 0 1
-vcmoffset drv drvcm dc {cm_offset}
+.include driver_cm.spice
 vsigp sigp drv dc 0 ac 0.5 sin(0 {vamp/4} {fin})
 vsign sign drv dc 0 ac 0.5 180 sin(0 {-vamp/4} {fin})
 rsrcp sigp inp 200

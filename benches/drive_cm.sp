@@ -1,4 +1,4 @@
-250 MHz gm-C filter, gain and peaking with the driving stage's common mode 20 mV below and above vcm
+250 MHz gm-C filter, with the driving stage's common mode away from the vcm pin
 .include ../spice/gm_cell.spice
 .include ../spice/cmfb.spice
 .include ../spice/tune_dac.spice
@@ -10,6 +10,37 @@
 vsup vdd 0 {vdd}
 
 .control
+* CUTOFF AGAINST THE DRIVER'S OFFSET
+* Trimmed with the driver on the pin, then the driver moved 5 mV each way at that code.
+.include search_steps.spice
+.include code_pins.spice
+set point = 0
+foreach offset 0 -0.005 0.005
+  alter vcmoffset dc=$offset
+  ac dec 200 1meg 2g
+  let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+  meas ac gain_ref find gain at=10meg
+  let gain_3db = gain_ref - 3
+  meas ac fc_at_offset when gain=gain_3db fall=last
+  * Kept as strings, because destroy takes the plot's vectors with it
+  if $point eq 0
+    set fc_nominal = "$&fc_at_offset"
+  end
+  if $point eq 1
+    set fc_below = "$&fc_at_offset"
+  end
+  if $point eq 2
+    set fc_above = "$&fc_at_offset"
+  end
+  let point = $point + 1
+  set point = "$&point"
+  destroy
+end
+let fc_sensitivity_pct_per_mv = abs($fc_above - $fc_below) / $fc_nominal * 100 / 10
+echo "code_nominal = $trim_code"
+print fc_sensitivity_pct_per_mv
+
+* GAIN AND PEAKING AT 20 MV BELOW AND ABOVE
 * Each offset is trimmed on its own. The offset source is altered in place, so one run holds both.
 foreach offset -0.02 0.02
   alter vcmoffset dc=$offset
@@ -19,17 +50,7 @@ foreach offset -0.02 0.02
   end
 
 .include search_steps.spice
-
-  let code_bit=floor($trim_code/16)-2*floor($trim_code/32)
-  alter @ecode4[gain]=code_bit
-  let code_bit=floor($trim_code/8)-2*floor($trim_code/16)
-  alter @ecode3[gain]=code_bit
-  let code_bit=floor($trim_code/4)-2*floor($trim_code/8)
-  alter @ecode2[gain]=code_bit
-  let code_bit=floor($trim_code/2)-2*floor($trim_code/4)
-  alter @ecode1[gain]=code_bit
-  let code_bit=floor($trim_code/1)-2*floor($trim_code/2)
-  alter @ecode0[gain]=code_bit
+.include code_pins.spice
   echo "code_{$side} = $trim_code"
   echo "found_{$side} = $trim_found"
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Loop gain of each common-mode loop by Tian's double injection, from the cmloop deck's data files."""
+"""Loop gain of each common-mode loop and of the vcm servo by Tian's double injection, from the cmloop deck's
+data files."""
 
 import math
 import os
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-LOOPS = ("x", "y")
+LOOPS = ("x", "y", "servo_slow", "servo_fast")
 CODES = (0, 31)
 
 
@@ -86,6 +87,8 @@ def main(folder):
         margin = phase_margin(frequency, gain)
         print(f"{name}_pm_deg = {margin:.4g}")
         print(f"pm_deg = {margin:.4g}")
+        if name.startswith("servo_"):
+            print(f"{name.rsplit('_code', 1)[0]}_pm_deg = {margin:.4g}")
 
 
 if __name__ == "__main__":

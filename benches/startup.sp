@@ -23,13 +23,17 @@ bholdyn xdut.yn 0 i=v(hold)*(v(xdut.yn)-v(vdd))/100
 rhold hold 0 1meg
 
 * COMMON-MODE ERROR
-* The larger distance of the two nodes' common modes from vcm.
-berror error 0 v=max(abs((v(xdut.xp)+v(xdut.xn))/2-v(vcm)), abs((v(xdut.yp)+v(xdut.yn))/2-v(vcm)))
+* The largest distance of the two nodes' and the inputs' common modes from the internal reference. X is held
+* at vref, Y at the inputs, and the inputs reach vref once the vcm servo has taken up the driver's offset.
+berror error 0 v=max(max(abs((v(xdut.xp)+v(xdut.xn))/2-v(xdut.vref)), abs((v(xdut.yp)+v(xdut.yn))/2-v(xdut.vref))),
++ abs((v(inp)+v(inn))/2-v(xdut.vref)))
 rerror error 0 1meg
 
 .control
 foreach code 0 31
   foreach start 0 1
+    * Every start has the driving stage 20 mV above the pin, which the servo must take up.
+    alterparam cm_offset=0.02
     alterparam code=$code
     alterparam latched=$start
     reset
@@ -60,7 +64,7 @@ foreach code 0 31
       let settle_us = (tlast - tstart) / 1u
       print settle_us
     else
-      echo "settle_us = failed (the common mode ends more than 10 mV from vcm)"
+      echo "settle_us = failed (a common mode ends more than 10 mV from vref)"
     end
     destroy
   end

@@ -1,5 +1,5 @@
 * Current-mode common-mode feedback for one integrating node
-.subckt cmfb xp xn iref refp refn vcp vdd vss nsense=1 msense=1 nref=4 ntrack=2 kdiode=6 wint=10u wavg=12.9u
+.subckt cmfb xp xn iref refp refn vcp vdd vss nsense=1 msense=1 nref=4 ntrack=2 kdiode=6 wint=10u ncint=1 wavg=12.9u
 
 * REFERENCE
 * Ring unit diode, so that its gate sits at the replica's vcm for the same current.
@@ -34,7 +34,7 @@ xsensen sense mid vss vss sg13_lv_nmos w={nsense*1.52u} l=0.3u ng={nsense*4} ad=
 * SENSE MIRROR
 * Short PMOS keeps the pole at the joined drains well above the loop.
 xsdiode sense sense vdd vdd sg13_lv_pmos w={nsense*12u} l=0.15u ng=2 ad={nsense*2.04p} pd={nsense*12.68u} as={nsense*4.08p} ps={nsense*25.36u}
-xsmirror vcp sense vdd vdd sg13_lv_pmos w={msense*nsense*12u} l=0.15u ng=2 ad={msense*nsense*2.04p} pd={msense*nsense*12.68u} as={msense*nsense*4.08p} ps={msense*nsense*25.36u}
+xsmirror vcp sense vdd vdd sg13_lv_pmos w={msense*nsense*12u} l=0.15u ng={2*msense*nsense} ad={msense*nsense*2.04p} pd={msense*nsense*12.68u} as={msense*nsense*4.08p} ps={msense*nsense*25.36u}
 
 * LOAD DIODE
 * Same ring as the loads, carrying nref Iref - msense Isense - Itrim (plus any current drawn from vcp
@@ -55,16 +55,17 @@ xpulln xn pull vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0
 * over codes. A second sense pair against a copy of the reference integrates that error on cint, and the
 * trim PMOS takes the diode current where the loads need it. The zero of this path sits well below the
 * crossover. The pair and the copy are the same long device, so the node settles where the pair's gates
-* equal the reference. L 2 um and the wide PMOS mirror keep the drain difference between int and refdrain, up to
-* 0.15 V at the slow corner, to a few mV at the node.
+* equal the reference. L 4 um keeps the drain difference between int and refdrain, up to 0.1 V over the
+* corners, to about 2 mV at the node, and 19 um2 a device keeps the pair's offset near 0.9 mV.
 * The copy's gate is the reference pins' mean, not the local diode, so that the mismatch of the local
-* diode drops out of the gain. At Y that mean is the inputs' common mode, which puts gm2's inputs at gm1's
-* bias whatever the driving stage's common mode.
-xholdp int mid vss vss sg13_lv_nmos w={nsense*2.37u} l=2u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
-xholdn int mid vss vss sg13_lv_nmos w={nsense*2.37u} l=2u ng={nsense} ad={nsense*0.806p} pd={nsense*5.42u} as={nsense*0.806p} ps={nsense*5.42u}
-xrefsink refdrain refmid vss vss sg13_lv_nmos w={nsense*4.74u} l=2u ng={nsense*2} ad={nsense*0.9p} pd={nsense*5.5u} as={nsense*1.61p} ps={nsense*10.84u}
+* diode drops out of the gain.
+* The pair's gates hang from mid through rhold, so that their 0.15 pF leaves the averager's fast path alone.
+xrhold mid holdmid vss rppd w=0.5u l=384u b=0
+xholdp int holdmid vss vss sg13_lv_nmos w={nsense*4.74u} l=4u ng={nsense} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*1.61p} ps={nsense*10.16u}
+xholdn int holdmid vss vss sg13_lv_nmos w={nsense*4.74u} l=4u ng={nsense} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*1.61p} ps={nsense*10.16u}
+xrefsink refdrain refmid vss vss sg13_lv_nmos w={nsense*9.48u} l=4u ng={nsense*2} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*3.22p} ps={nsense*20.32u}
 xrefdiode refdrain refdrain vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
 xrefmirror int refdrain vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
 xtrim vcp int vdd vdd sg13_lv_pmos w=48u l=1.2u ng=6 ad=8.16p pd=50.04u as=10.88p ps=52u   ; a copy of the reference diode, so that int sits near refdrain
-xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
+xcint vdd int vdd vdd sg13_lv_pmos w={wint} l=10u ng={ncint} ad={wint*0.34u} pd={2*wint+0.68u} as={wint*0.34u} ps={2*wint+0.68u}   ; 0.12 pF per um of width
 .ends cmfb

@@ -13,9 +13,37 @@ xswitch out on drain vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u p
 xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.72u ps=83.4u ; L 2 um keeps a 1 to 4 ratio within 2.2 % over supply, W leaves 80 mV on the DAC cascode at ss, 85 C
 .ends tune_dac_pmos
 
+* VCM SERVO
+
+* Moves the vcm pin, which the driving stage follows, until the inputs' mean equals vref, so that the driving
+* stage's own common-mode offset never reaches gm1's bias. cint hangs from vref, not from vss, so the pin
+* follows a code step at once and the integrator only takes up the driver's offset.
+.subckt vcm_servo inp inn vref vcm bias vdd vss
+xsensep inp mean vss rppd w=0.5u l=38u b=0     ; 20 kOhm, with the pair's gate a pole near 20 MHz
+xsensen inn mean vss rppd w=0.5u l=38u b=0
+* Cascodes with their gates on the pin hold both pair drains at the same voltage, one gate-source drop
+* below the pin, wherever the mirror diode sits. Without them the pair's unequal drain voltages gave up to
+* 12 mV of offset (ff, 85 C, code 0).
+xpairin drain_in mean stack_in vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; two in series a side, L 20 um for a higher gate-source drop
+xpairin_low stack_in mean tail vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xpairref drain_pair vref stack_ref vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xpairref_low stack_ref vref tail vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xcascin vcm vcm drain_in vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u    ; W/L 80 times the pair's, about 0.15 V less gate-source drop
+xcascref drain_ref vcm drain_pair vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+xmirror_diode drain_ref drain_ref vdd vdd sg13_lv_pmos w=10u l=4u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u   ; W/L 2.5 leaves the pair's drain above its tail at 1.08 V, ss, 85 C
+xmirror_out vcm drain_ref vdd vdd sg13_lv_pmos w=10u l=4u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+xtail1 tail bias vdd vss tune_dac_cell
+xtail2 tail bias vdd vss tune_dac_cell
+xtail3 tail bias vdd vss tune_dac_cell
+xtail4 tail bias vdd vss tune_dac_cell
+xtail5 tail bias vdd vss tune_dac_cell
+xtail6 tail bias vdd vss tune_dac_cell
+xcint vcm vref cap_cmim w=32u l=32u    ; 1.6 pF, crossover near 1.5 MHz with the driver's input
+.ends vcm_servo
+
 * TUNING DAC AND BIAS
 
-.subckt tune_dac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd vss
+.subckt tune_dac ibias code4 code3 code2 code1 code0 inp inn vcm vref irefx irefy vbb ibuf vdd vss
 
 * reference, 48 cells
 * The cascode is stacked on the cell diodes, so the ibias pin sits 0.55 to
@@ -141,22 +169,25 @@ xbit4_16 dac bias code4 vss tune_dac_cell
 * ss, 85 C, and the trim range there shrank to 1.4.
 xmirror mirror mirror vdd tune_dac_pmos
 
-* vcm replica
+* replica, the internal reference vref
 * Four ring units at four times the unit current, because the replica's threshold sets the current
 * of every input ring at once. A single ring spread the untrimmed cutoff by 2 % (sigma) at ss, 85 C.
-xvcm1 vcm mirror vdd tune_dac_pmos
-xvcm2 vcm mirror vdd tune_dac_pmos
-xvcm3 vcm mirror vdd tune_dac_pmos
-xvcm4 vcm mirror vdd tune_dac_pmos
-xvcm5 vcm mirror vdd tune_dac_pmos
-xvcm6 vcm mirror vdd tune_dac_pmos
-xvcm7 vcm mirror vdd tune_dac_pmos
-xvcm8 vcm mirror vdd tune_dac_pmos
-xvcm9 vcm mirror vdd tune_dac_pmos
-xvcm10 vcm mirror vdd tune_dac_pmos
-xvcm11 vcm mirror vdd tune_dac_pmos
-xvcm12 vcm mirror vdd tune_dac_pmos
-xreplica vcm vcm vss vss sg13_lv_nmos w=6.08u l=0.3u ng=16 ad=1.0032p pd=8.32u as=2.0672p ps=23.04u ; four ring units, each the transconductor's input device
+xvref1 vref mirror vdd tune_dac_pmos
+xvref2 vref mirror vdd tune_dac_pmos
+xvref3 vref mirror vdd tune_dac_pmos
+xvref4 vref mirror vdd tune_dac_pmos
+xvref5 vref mirror vdd tune_dac_pmos
+xvref6 vref mirror vdd tune_dac_pmos
+xvref7 vref mirror vdd tune_dac_pmos
+xvref8 vref mirror vdd tune_dac_pmos
+xvref9 vref mirror vdd tune_dac_pmos
+xvref10 vref mirror vdd tune_dac_pmos
+xvref11 vref mirror vdd tune_dac_pmos
+xvref12 vref mirror vdd tune_dac_pmos
+xreplica vref vref vss vss sg13_lv_nmos w=6.08u l=0.3u ng=16 ad=1.0032p pd=8.32u as=2.0672p ps=23.04u ; four ring units, each the transconductor's input device
+
+* vcm pin, servoed so that the inputs' common mode equals vref
+xservo inp inn vref vcm bias vdd vss vcm_servo
 
 * irefx and irefy
 xirefx1 irefx mirror vdd tune_dac_pmos
@@ -183,7 +214,8 @@ xreplica_vbb shift shift vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=
 
 * start-up of the multiplier
 * start sits near vdd until the NMOS diode conducts, and pulls the PMOS gates down meanwhile.
-xstart_up start vss vdd vdd sg13_lv_pmos w=0.15u l=20u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; about 0.1 uA
+xstart_up start vss start_mid vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; two in series for L 20 um, 0.15 to 0.53 uA over the corners
+xstart_up2 start_mid vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xstart_off start ptat_n vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xstart_pull ptat_p start vss vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

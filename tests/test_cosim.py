@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -150,6 +151,7 @@ def run_deck(folder, base_fc, vvp=None, timeout=300):
     lines = [line for line in text.splitlines() if not line.startswith(".include ../spice/")]
     lines[1:1] = [".include toy_lpf_top.spice", ".param vdd=1.2"]
     (folder / "cosim.sp").write_text("\n".join(lines) + "\n")
+    shutil.copy(ROOT / "benches/driver_cm.spice", folder)
 
     try:
         done = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, capture_output=True, text=True,

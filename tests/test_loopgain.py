@@ -116,3 +116,27 @@ def test_least_distance_of_garbled_loops_fails():
         loopgain.least_distance(np.array([]))
     with pytest.raises(ValueError):
         loopgain.least_distance(np.array([1.0, np.nan]))
+
+
+def test_main_prints_every_loop_and_the_servo_margins(monkeypatch, capsys):
+    frequency = np.logspace(3, 10, 800)
+    # Each loop gets its own second pole, so that a figure printed under the wrong name shows
+    poles = {"x": 1e8, "y": 2e8, "servo_slow": 1e7, "servo_fast": 1e9}
+
+    def loop(folder, name):
+        kind = name.rsplit("_code", 1)[0]
+        return frequency, two_poles(frequency, 1000, 1e3, poles[kind])
+
+    monkeypatch.setattr(loopgain, "loop", loop)
+    loopgain.main("unused")
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    assert len(figures["pm_deg"]) == 8
+    assert len(figures["servo_slow_pm_deg"]) == len(figures["servo_fast_pm_deg"]) == 2
+    assert "x_pm_deg" not in figures
+    # |T| = 1 near 1 MHz: a pole at 10 MHz costs about 5.7 degrees, one at 1 GHz almost nothing
+    assert figures["servo_slow_pm_deg"][0] == pytest.approx(84.3, abs=0.3)
+    assert figures["servo_fast_pm_deg"][1] == pytest.approx(89.9, abs=0.3)
+    assert figures["servo_slow_pm_deg"] == figures["servo_slow_code0_pm_deg"] + figures["servo_slow_code31_pm_deg"]

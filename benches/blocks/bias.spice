@@ -24,8 +24,11 @@ rref ibias 0 10meg
 cref ibias 0 0.2p
 
 * TUNING DAC
-xdac ibias code4 code3 code2 code1 code0 vcm irefx irefy vbb ibuf vdd 0 tune_dac
+* The block benches hold their nodes at the internal reference vref. The servo's inputs are on its own
+* pin, so that the pin follows vref as with an ideal driving stage.
+xdac ibias code4 code3 code2 code1 code0 vcm vcm vcm vref irefx irefy vbb ibuf vdd 0 tune_dac
 xwvcm vcm 0 cparasitic c=20f
+xwvref vref 0 cparasitic c=20f
 xwirefx irefx 0 cparasitic c=10f
 xwirefy irefy 0 cparasitic c=10f
 xwvbb vbb 0 cparasitic c=15f

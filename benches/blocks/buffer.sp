@@ -8,8 +8,8 @@ buffer block bench, gain at 10 MHz, high-pass corner, output common mode and sin
 vsup vdd 0 {vdd}
 
 * DRIVE AT Y
-* Y's common mode is vcm, through 200 Ohm a side as the core's input.
-edrive drive 0 vcm 0 1
+* Y's common mode is vref, through 200 Ohm a side as the core's input.
+edrive drive 0 vref 0 1
 vsigp sigp drive dc 0 ac 0.5
 vsign sign drive dc 0 ac 0.5 180
 rsrcp sigp yp 200

@@ -1,4 +1,4 @@
-cmfb block bench, hold of X and Y at vcm over codes 0 and 31, with a step of common-mode current
+cmfb block bench, hold of X and Y at vref over codes 0 and 31, with a step of common-mode current
 .include ../../spice/gm_cell.spice
 .include ../../spice/cmfb.spice
 .include ../../spice/tune_dac.spice
@@ -8,8 +8,8 @@ cmfb block bench, hold of X and Y at vcm over codes 0 and 31, with a step of com
 vsup vdd 0 {vdd}
 
 * DRIVING STAGES
-* The input and the far node of each loop come from vcm through 200 Ohm a side.
-edrive drive 0 vcm 0 1
+* The input and the far node of each loop come from vref through 200 Ohm a side.
+edrive drive 0 vref 0 1
 rinp drive inp 200
 rinn drive inn 200
 rfarxp drive farxp 200
@@ -31,9 +31,9 @@ xgq_2 xp xn xp xn vcpx vdd 0 gm_cell
 xgq_3 xp xn xp xn vcpx vdd 0 gm_cell
 xcxp xp 0 cap_cmim w=12.15u l=12.15u
 xcxn xn 0 cap_cmim w=12.15u l=12.15u
-xcmfbx xp xn irefx vcm vcm vcpx vdd 0 cmfb nsense=1 msense=3.2 nref=11 ntrack=6 kdiode=20 wint=27u
+xcmfbx xp xn irefx vref vref vcpx vdd 0 cmfb nsense=1 msense=2 nref=10.5 ntrack=4 kdiode=20 wint=27u ncint=3
 
-* X's next stage is gm3, whose outputs are held at vcm here.
+* X's next stage is gm3, whose outputs are held at vref here.
 xnextx_1 xn xp drive drive vdd vdd 0 gm_cell
 xnextx_2 xn xp drive drive vdd vdd 0 gm_cell
 xnextx_3 xn xp drive drive vdd vdd 0 gm_cell
@@ -47,9 +47,9 @@ xcyp yp 0 cap_cmim w=10.65u l=10.65u
 xcyn yn 0 cap_cmim w=10.65u l=10.65u
 xffp vcpy farxp 0 0 sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
 xffn vcpy farxn 0 0 sg13_lv_nmos w=3.04u l=0.3u ng=8 ad=0.5016p pd=4.16u as=1.0336p ps=11.52u
-xcmfby yp yn irefy inp inn vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 ntrack=4 kdiode=16 wint=12u
+xcmfby yp yn irefy vref vref vcpy vdd 0 cmfb nsense=1 msense=2.0 nref=5.5 ntrack=4 kdiode=16 wint=12u ncint=2
 
-* Y's next stages are gm2, held at vcm here, and the buffer into the ADC.
+* Y's next stages are gm2, held at vref here, and the buffer into the ADC.
 xnexty_1 yp yn drive drive vdd vdd 0 gm_cell
 xnexty_2 yp yn drive drive vdd vdd 0 gm_cell
 xnexty_3 yp yn drive drive vdd vdd 0 gm_cell
@@ -67,7 +67,7 @@ xwvcpy vcpy 0 cparasitic c=8f
 
 * COMMON-MODE STEP
 * 20 uA a side into each node at 50 ns, about what gm1 gives at code 12 for a driver common mode
-* 15 mV away from vcm.
+* 15 mV away from vref.
 .param istep=20u
 istepxp 0 xp pwl(0 0 50n 0 51n {istep})
 istepxn 0 xn pwl(0 0 50n 0 51n {istep})
@@ -75,8 +75,8 @@ istepyp 0 yp pwl(0 0 50n 0 51n {istep})
 istepyn 0 yn pwl(0 0 50n 0 51n {istep})
 
 * COMMON-MODE ERROR
-berrorx errorx 0 v=abs((v(xp)+v(xn))/2-v(vcm))
-berrory errory 0 v=abs((v(yp)+v(yn))/2-v(vcm))
+berrorx errorx 0 v=abs((v(xp)+v(xn))/2-v(vref))
+berrory errory 0 v=abs((v(yp)+v(yn))/2-v(vref))
 rerrorx errorx 0 1meg
 rerrory errory 0 1meg
 

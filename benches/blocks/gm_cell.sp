@@ -15,7 +15,7 @@ cadcn outbn 0 0.5p
 
 * DRIVING STAGE
 .param vin=0 vout=0
-edrive drive 0 vcm 0 1
+edrive drive 0 vref 0 1
 vsigp sigp drive dc 0 ac {vin/2}
 vsign sign drive dc 0 ac {-vin/2}
 rsrcp sigp inp 200
@@ -23,12 +23,12 @@ rsrcn sign inn 200
 
 * LOAD DIODE
 * A unit with its outputs on vcp is the load diode. Each side's four loads carry the current of
-* one input ring at vcm, which is where the CMFB sets them.
-xdiode vcm vcm vcp vcp vcp vdd 0 gm_cell
+* one input ring at vref, which is where the CMFB sets them.
+xdiode vref vref vcp vcp vcp vdd 0 gm_cell
 xwvcp vcp 0 cparasitic c=8f
 
 * UNIT UNDER TEST
-* The outputs are held at vcm, where the CMFB holds them in the filter, and the hold sources
+* The outputs are held at vref, where the CMFB holds them in the filter, and the hold sources
 * measure the short-circuit currents.
 xdut inp inn outp outn vcp vdd 0 gm_cell
 vholdp outp drive dc 0 ac {vout/2}

@@ -15,9 +15,8 @@ TEMPS = (-40, 85)
 FIGURES = ("trim_code", "gy_code0", "gy_trimmed", "gy_code31", "gain_code0", "gain_trimmed", "gain_code31")
 WHERE = re.compile(r"^(\w+) temp=(-?\d+(?:\.\d+)?)$")
 
-
-class RecordError(ValueError):
-    pass
+sys.path.insert(0, str(ROOT / "model"))
+from records import RecordError, revision  # noqa: E402
 
 
 # SIGNOFF'S VALUES
@@ -69,14 +68,6 @@ def table(values):
 
 # RUN
 
-def revision():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
-    changed = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, cwd=ROOT)
-    if commit.returncode or changed.returncode:
-        raise RecordError("git can't name the commit")
-    return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
-
-
 def run_corner(corner, out):
     folder = out / corner
     done = subprocess.run(["signoff", "sim", CONFIG, "y_node", "--corner", corner, "--samples", "0", "-j", "1",
@@ -94,7 +85,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        commit = revision()
+        commit = revision(ROOT)
         with ThreadPoolExecutor(args.jobs) as pool:
             results = list(pool.map(lambda corner: run_corner(corner, args.work), CORNERS))
         values = {key: value for result in results for key, value in result.items()}
