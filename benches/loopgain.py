@@ -37,16 +37,24 @@ def tian(v1, i1, v2, i2):
     return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
-def crossover(frequency, gain):
-    """The first frequency where |T| falls through 1, interpolated in log f and dB."""
+def crossings(frequency, gain):
+    """Every frequency where |T| passes through 1, falling or rising, interpolated in log f and dB."""
     level = 20 * np.log10(np.abs(gain))
     if level[0] <= 0:
         raise ValueError("the loop gain is below 1 at the lowest frequency")
+    found = []
     for k in range(1, len(level)):
-        if level[k] <= 0:
+        if (level[k - 1] > 0) != (level[k] > 0):
             share = level[k - 1] / (level[k - 1] - level[k])
-            return math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
-    raise ValueError("the loop gain never falls to 1 within the sweep")
+            found.append(math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1]))))
+    if not found or level[-1] > 0:
+        raise ValueError("the loop gain never falls to 1 for good within the sweep")
+    return found
+
+
+def crossover(frequency, gain):
+    """The last frequency where |T| falls through 1, the loop's bandwidth."""
+    return crossings(frequency, gain)[-1]
 
 
 def phase_at(frequency, gain, where):
@@ -56,10 +64,14 @@ def phase_at(frequency, gain, where):
 
 
 def phase_margin(frequency, gain):
-    """Distance of T from -1 at the crossover, in (-180, 180]. Folding makes it independent of where the
-    unwrapped phase started, which for a loop that is negative at low frequency is +180 or -180."""
-    margin = 180 + phase_at(frequency, gain, crossover(frequency, gain))
-    return 180 - (180 - margin) % 360
+    """Distance of T from -1 at each crossing of |T| = 1, in (-180, 180], the least of them. A loop whose gain
+    dips to 1 and rises again has several. Folding makes it independent of where the unwrapped phase started,
+    which for a loop that is negative at low frequency is +180 or -180."""
+    margins = []
+    for where in crossings(frequency, gain):
+        margin = 180 + phase_at(frequency, gain, where)
+        margins.append(180 - (180 - margin) % 360)
+    return min(margins)
 
 
 def least_distance(gain):

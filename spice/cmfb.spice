@@ -55,14 +55,13 @@ xpulln xn pull vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0
 * over codes. A second sense pair against a copy of the reference integrates that error on cint, and the
 * trim PMOS takes the diode current where the loads need it. The zero of this path sits well below the
 * crossover. The pair and the copy are the same long device, so the node settles where the pair's gates
-* equal the reference. L 4 um keeps the drain difference between int and refdrain, up to 0.1 V over the
-* corners, to about 2 mV at the node, and 19 um2 a device keeps the pair's offset near 0.9 mV.
+* equal the reference. int and refdrain still differ by up to 0.15 V over the corners and codes, which leaves
+* the node within 8 mV of the reference at L 4 um. 19 um2 a device keeps the pair's offset near 0.9 mV, and
+* their 0.15 pF on mid takes the proportional path's gain down above 30 MHz, worth 10 degrees in Y's loop.
 * The copy's gate is the reference pins' mean, not the local diode, so that the mismatch of the local
 * diode drops out of the gain.
-* The pair's gates hang from mid through rhold, so that their 0.15 pF leaves the averager's fast path alone.
-xrhold mid holdmid vss rppd w=0.5u l=384u b=0
-xholdp int holdmid vss vss sg13_lv_nmos w={nsense*4.74u} l=4u ng={nsense} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*1.61p} ps={nsense*10.16u}
-xholdn int holdmid vss vss sg13_lv_nmos w={nsense*4.74u} l=4u ng={nsense} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*1.61p} ps={nsense*10.16u}
+xholdp int mid vss vss sg13_lv_nmos w={nsense*4.74u} l=4u ng={nsense} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*1.61p} ps={nsense*10.16u}
+xholdn int mid vss vss sg13_lv_nmos w={nsense*4.74u} l=4u ng={nsense} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*1.61p} ps={nsense*10.16u}
 xrefsink refdrain refmid vss vss sg13_lv_nmos w={nsense*9.48u} l=4u ng={nsense*2} ad={nsense*1.61p} pd={nsense*10.16u} as={nsense*3.22p} ps={nsense*20.32u}
 xrefdiode refdrain refdrain vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}
 xrefmirror int refdrain vdd vdd sg13_lv_pmos w={nsense*48u} l=1.2u ng={nsense*6} ad={nsense*8.16p} pd={nsense*50u} as={nsense*10.88p} ps={nsense*66.7u}

@@ -140,3 +140,20 @@ def test_main_prints_every_loop_and_the_servo_margins(monkeypatch, capsys):
     assert figures["servo_slow_pm_deg"][0] == pytest.approx(84.3, abs=0.3)
     assert figures["servo_fast_pm_deg"][1] == pytest.approx(89.9, abs=0.3)
     assert figures["servo_slow_pm_deg"] == figures["servo_slow_code0_pm_deg"] + figures["servo_slow_code31_pm_deg"]
+
+
+def test_a_loop_that_dips_to_one_and_rises_is_judged_at_every_crossing():
+    frequency = np.logspace(5, 10, 501)
+    decades = np.log10(frequency)
+    # |T| falls from 40 dB to -2 dB at 10 MHz, rises to +4 dB at 100 MHz and falls through 0 dB again above;
+    # the phase runs from -60 degrees at 10 MHz to -130 degrees at 1 GHz
+    level = np.interp(decades, [5, 7, 8, 9, 10], [40, -2, 4, -2, -40])
+    phase = np.interp(decades, [5, 7, 9, 10], [-20, -60, -130, -170])
+    loop = 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+    found = loopgain.crossings(frequency, loop)
+    assert len(found) == 3
+    assert found[0] == pytest.approx(10 ** (5 + 2 * 40 / 42), rel=0.01)
+    assert loopgain.crossover(frequency, loop) == found[-1]
+    # the last crossing lies at 10^(8 + 4/6) Hz, where the phase is -60 - 70 * (1 + 2/3) / 2 degrees
+    assert loopgain.phase_margin(frequency, loop) == pytest.approx(180 - 60 - 70 * (5 / 3) / 2, abs=0.5)
+    assert loopgain.phase_margin(frequency, loop) < 180 + loopgain.phase_at(frequency, loop, found[0]) - 30
