@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, a second set of cases
 came later from a reading of the plan and the specification, a third from the review of the
-first landing, a fourth from the controller's and the model's first runs, and a fifth from a review of
+first landing, a fourth from the controller's and the model's first runs, a fifth from a review of
 the signed-off macro, which read the netlists, the layout, the extraction and the views and ran the
-circuit outside the fixture's ideal conditions. Each row gives the failing case, its
+circuit outside the fixture's ideal conditions, and a sixth from a review of the repaired filter, which
+ran the driver's and the bias current's tolerances together and evaluated every device's size. Each row gives the failing case, its
 severity, what was done, and the test or run that covers it. Rows marked open stand in
 ``signoff/pending``.
 
@@ -321,3 +322,65 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - The rules bench and its rows moved into the filter's configuration (kind models), and
        lpf_core ends SIGNOFF PASS.
      - rules in signoff/filter.toml.
+
+.. list-table:: Sixth review, of the repaired filter
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The driver's and the bias current's tolerances did not hold together. At ff, -40 C with ibias
+       1.1 times and the driver 20 mV above vcm, code 0 gave 256.2 MHz and no code was found, because
+       the trimmed cutoff moved 0.33 to 0.48 % per mV of the driver's common mode.
+     - blocks
+     - The vcm pin and the internal reference vref are split. A servo in tune_dac moves the pin until
+       the inputs' mean equals vref, and both CMFBs hold their nodes at vref. The fixture's driver
+       follows the pin through a common-mode loop of one pole with an offset. The trimmed cutoff moves
+       under 0.01 % per mV (notes on the driver's common mode and on the servo's offset).
+     - drive_cm: fc_driver_sensitivity at every corner and both temperature ends; the joint rows
+       (trim found, cutoff after trim, largest step, gain, peaking) at ff, -40 C with ibias 1.1 times
+       and +20 mV and at ss, 85 C with 0.9 times and -20 mV; cmloop: servo margins with the slowest
+       and the fastest driver; startup with the driver 20 mV off.
+   * - 2
+     - The largest step reached 4.36 % in one of ten mismatch samples at ff, -40 C and ibias 1.1
+       times.
+     - blocks
+     - The mismatch of the CMFB's integral path held X and Y a few millivolts from vref. Its hold pair
+       and reference copy are now L 4 um and 19 um2 a device (note on the integrator's range).
+     - ``make ibias-tolerance``, ten samples at each joint pairing (doc/records/ibias-tolerance.md).
+   * - 3
+     - X's sense mirror had 19.2 um fingers, where the PSP model carries too little current, so the
+       signed-off loop margin was an artefact. Y's sense mirror, both cint devices and the multiplier's
+       start-up device were beyond the generators' limits as well.
+     - risks rows
+     - Every MOS within 10 um a finger and L 0.13 to 10 um. X's loop was tuned again (msense 2, nref
+       10.5) and the trim PMOS's current over its copy is a row (note on the device limits).
+     - tests/test_device_limits.py from lpf_top and every bench deck down; cmloop, with
+       cm_trim_range_x and cm_trim_range_y at codes 0 and 31.
+   * - 4
+     - On a machine with other jobs, the clean-clone CI ran the cosim bench out of its 15-minute
+       time-out at tt and ss_cold.
+     - blocks
+     - The benches' runs were cut to a third of their time-outs (note on the benches' CPU time).
+     - A clean-clone ``.ci/run`` with ``time``, recorded in the README.
+   * - 5
+     - The drain correction was unguarded: with the PMOS ring left unnamed, or no ring named, the
+       script exited 0 and node_cap_x passed with most ring drains counted twice.
+     - risks rows
+     - ``layout/ring_drains.py`` fails unless every diffusion piece shared by more than two gates is
+       the drain of a listed ring placement, at any depth, and takes a dummy only with every terminal
+       on its body net.
+     - tests/test_ring_drains.py: a ring left out, no ring named, an unreadable GDS, garbled values,
+       nested rings, and X's drain area against the GDS.
+   * - 6
+     - The README and the datasheet named an old run, the controller's section contradicted the RTL,
+       and three records and the core's layout note described older trees.
+     - text
+     - The README, the datasheet, the records and the core's layout note are written again from one
+       clean commit and its CI run.
+     - The run named in the README.
+

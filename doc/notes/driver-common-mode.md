@@ -1,21 +1,26 @@
-# Gain following the driving stage's common mode
+# The driving stage's common mode
 
-gm1's gates sit at the driving stage's output common mode, while gm2's gates sit at Y, which Y's CMFB held at vcm. Any offset between the two moved gm1 against gm2, so the gain at 10 MHz followed the driver. With the fixture's driver 20 mV below and above vcm (ac on the extracted core of commit 54cdc83) the gain moved by -0.90 and +0.87 dB at tt, and the row failed at ff, -40 C beyond +14 mV and -18 mV. The fixture drove an exact copy of vcm, so no bench saw it.
+gm1's gates sit at the driving stage's output common mode. The driving stage holds it at the vcm pin through its own common-mode loop, but with an offset of its own, and every millivolt of that offset moved either the gain or the cutoff.
 
-## Fix
+## First fix: Y referred to the inputs
 
-Y's common mode is now referred to the inputs' common mode. The integral path of each CMFB compares its node with a copy of the reference whose gate is the mean of two new pins, refp and refn, taken through 100 kOhm of rppd a side. X's CMFB has both pins on vcm. Y's has them on inp and inn, so gm2 is biased as gm1 whatever the driver does.
+With X and Y both held at vcm (commit 54cdc83), 20 mV of driver offset moved the gain at 10 MHz by about 0.9 dB at tt, because gm1's bias followed the driver and gm2's did not. Y's CMFB was then referred to the inputs' mean (commit bee7165), which kept the gain within 0.1 dB. The cutoff, however, now followed gm2's bias: the trimmed cutoff moved 0.33 % per mV at tt and 0.48 % per mV at ff, -40 C (drive_cm with the driver moved 5 mV each way at the code found, on 5e883fd). At ff, -40 C with ibias 1.1 times and the driver 20 mV above vcm, code 0 gave 256.2 MHz and no code was found. The trim range has room for about 0.12 % per mV once ibias and mismatch have taken their share.
 
-Only Y follows the inputs. With X referred to them too, every ring in the core moves with the driver, so Q holds, but the cutoff moves by the whole change of gm. In runs of the drive_cm deck on the work tree between commits ffa2c93 and bee7165 (`signoff sim` at the three corners, extracted core) the trim moved by about 5.5 codes for 20 mV at tt, -40 C, and at ff, -40 C and +20 mV no code was found. With Y alone the cutoff moves by about half as much, the code by about 3.5, and the rise of Q shows as peaking of up to 0.7 dB.
+A cutoff made less sensitive to gm2's gate could not hold the gain, because gm1 follows the driver at about 0.53 % per mV. AC coupling of the input was ruled out as well: its re-bias node would start about 0.5 V off after a power-down and take 0.9 to 1.7 us to settle to the 2 mV that a 1 % gain needs.
 
-An AC-coupled input was not used. Its re-bias node would start about 0.5 V off after a power-down and take 0.9 to 1.7 us to settle to the 2 mV that a 1 % gain needs, against a wake-up of 1 us.
+## The vcm servo
 
-## The integrator's error
+The pin and the internal reference are now split. The replica in tune_dac sets vref, which holds X and Y (both CMFBs are referred to it again) and is never driven from outside. The vcm servo in tune_dac compares the inputs' mean, taken through 20 kOhm of rppd a side, with vref and moves the vcm pin until the two agree. The driving stage's offset is then taken out of its own loop, and every ring in the core is biased as the replica.
 
-With only the integral reference moved, Y still sat 1.5 to 1.9 mV from the inputs' common mode at 20 mV of offset (tt, -40 C, code 7), which cost 0.08 dB. The proportional path compares the sense pair with the local diode, whose gate sits at vcm, so the integrator had to take up the whole change of the sense current, and its node moved by about 100 mV on a DC gain of about 30.
+- The servo is a five-transistor OTA with an NMOS pair in weak inversion, its tail from six DAC reference cells (about 2.5 uA). Its output is the pin.
+- cint (1.6 pF) hangs from vref, not from vss. A code step moves vref, and the pin follows through cint at once, so the servo takes up only the driver's offset and the code steps of the trim need no extra settling.
+- The servo's loop runs through the driving stage's common-mode loop. The fixture models that loop as one pole at drive_cm_bw (100 MHz by default) with cm_offset and drive_cm_load (0.5 pF) on the pin. cmloop opens it at the pin (Tian's double injection) with the slowest driving stage we state, 10 MHz and no load, and with the fastest, 1 GHz and 1 pF.
 
-Part of each CMFB's reference sink now takes its gate from the pins' mean as well (ntrack units of nref, 4 at Y, which equals the sense pair's 2 msense mirrored units). The proportional balance then moves with the reference, and Y stays within 0.7 mV of the inputs' common mode in the same runs.
+| Condition (cmloop on bdf8a17, every corner, both temperature ends, codes 0 and 31) | Crossover | Phase margin |
+|---|---|---|
+| Driving stage at 10 MHz, pin unloaded | 0.9 to 1.4 MHz | 61.8 to 69.2 deg |
+| Driving stage at 1 GHz, 1 pF on the pin | 0.6 to 0.8 MHz | 77.5 to 80.7 deg |
 
-## What is left
+With the servo the trimmed cutoff moves 0.006 to 0.009 % per mV of driver offset at tt (drive_cm on 73c7d9d), and 20 mV either way moves the code by at most one. With the inputs forced 5 mV away from vref (a scratch deck at tt, code 8, that drives the inputs from vref and leaves the servo out), the cutoff moves 0.034 % per mV and the gain 0.042 dB per mV, so the servo's own offset reaches the gain, not the trim range.
 
-The gain still moves by about 0.1 dB for 20 mV. gm2 rises with the driver's common mode, while gq and the loss at Y do not, so the loss term gx gy / (gm2 gm3) shrinks by the same ratio. That part follows from Y's finite DC gain. The rows gain_10m_cm_low and gain_10m_cm_high (bench drive_cm, limits -0.75 to +0.75 dB) hold it at every corner and both temperature ends, each trimmed at its own offset. On commit fa7740a (`signoff sim` at each corner) the gain lay between -0.32 and +0.41 dB and the peaking at 0.71 dB or less. At ff, -40 C a driver 20 mV above vcm needs code 0, so the trim range, not the gain, bounds the driver's common mode there.
+With the driver 100 mV below the pin the inputs stay within 1.6 mV of vref at every corner. 100 mV above, at ff, the pin would have to fall to about 0.34 V, where the pair's cascode runs out of room, and the inputs sit 10 to 13 mV above vref (gain up to +0.97 dB at -40 C). The datasheet therefore gives the tolerance as the +-20 mV that the rows judge (ac on bdf8a17 at ss_cold and ff_hot with cm_offset = -0.1 and 0.1).
