@@ -2,18 +2,18 @@
 .subckt cmfb xp xn iref refp refn vcp vdd vss nsense=1 msense=1 nref=4 ntrack=2 kdiode=6 wint=10u ncint=1 wavg=12.9u
 
 * REFERENCE
-* Ring unit diode, so that its gate sits at the replica's vcm for the same current.
+* Ring unit diode, so that its gate sits at vref, the replica's voltage, for the same current.
 * Each ring is four fingers (ng) of 0.38 um, as Magic extracts the drawn cross.
 xref iref iref vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u
 
 * Reference pins averaged through 100 kOhm a side. A gate load only, so the pins draw no current when they
-* agree. X takes vcm on both, Y the filter's inputs.
+* agree. lpf_top ties both pins of each loop to vref.
 xrrefp refp refmid vss rppd w=0.5u l=192u b=0
 xrrefn refn refmid vss rppd w=0.5u l=192u b=0
 
-* ntrack of the nref sink units take their gate from the pins' mean. At 2 msense they match the sense
-* pair's mirrored units, so that a reference away from vcm moves the proportional path's balance with it
-* and the integrator needs no range for it.
+* ntrack of the nref sink units take their gate from the pins' mean. With ntrack = 2 msense nsense (4 against
+* msense 2 in lpf_top) they match the sense pair's mirrored units, so that a reference away from the local
+* diode's voltage moves the proportional path's balance with it and the integrator needs no range for it.
 xsink vcp iref vss vss sg13_lv_nmos w={(nref-ntrack)*1.52u} l=0.3u ng={(nref-ntrack)*4} ad={(nref-ntrack)*0.2508p} pd={(nref-ntrack)*2.08u} as={(nref-ntrack)*0.5168p} ps={(nref-ntrack)*5.76u}
 xsinktrack vcp refmid vss vss sg13_lv_nmos w={ntrack*1.52u} l=0.3u ng={ntrack*4} ad={ntrack*0.2508p} pd={ntrack*2.08u} as={ntrack*0.5168p} ps={ntrack*5.76u}
 

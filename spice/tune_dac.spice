@@ -210,7 +210,7 @@ xptat_nwide ptat_p ptat_n ptat_r vss sg13_lv_nmos w=32u l=1u ng=8 ad=5.44p as=6.
 xptat_r ptat_r vss vss rppd w=0.5u l=32u b=0 ; matched to the shift, 5.7 uA at tt, 27 C
 xvbb vbb ptat_p vdd vdd sg13_lv_pmos w=40u l=2u ng=10 ad=6.8p as=13.6p pd=43.4u ps=86.8u ; 2.5 times the multiplier
 xshift vbb shift vss rppd w=0.5u l=32u b=0 ; 16.6 kOhm, 0.24 V at 14 uA
-xreplica_vbb shift shift vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; same ring unit as the vcm replica
+xreplica_vbb shift shift vss vss sg13_lv_nmos w=1.52u l=0.3u ng=4 ad=0.2508p pd=2.08u as=0.5168p ps=5.76u ; same ring unit as the replica
 
 * start-up of the multiplier
 * start sits near vdd until the NMOS diode conducts, and pulls the PMOS gates down meanwhile.
