@@ -13,9 +13,9 @@ make typical
 make rtl
 ```
 
-`make typical` draws the layouts into build/layout (Magic's log, about 2 s) and runs the trim bench at tt, at 27 C and at both ends of the temperature range, on the extracted core. It prints one line of figures for each temperature (`trim tt: found=1, code=7, fc_mhz=246.67, ...`), one line for each row, and the blocks that stayed schematics. The rows say 'met on the schematic' although the core is simulated as extracted. On a fresh clone of commit dba38e1 it took 1.5 minutes of wall time and 3.0 CPU-minutes, the three temperatures at once, and found code 7 and 246.7 MHz at 27 C.
+`make typical` draws the layouts into build/layout (Magic's log) and runs the trim bench at tt, at 27 C and at both ends of the temperature range, on the extracted core. It prints one line of figures for each temperature (`trim tt: found=1, code=N, fc_mhz=..., ...`), one line for each row, and the blocks that stayed schematics. The rows say 'met on the schematic' although the core is simulated as extracted. At 27 C it should find the code of the trim table under Results and the cutoff of the row 'Cutoff after trim, tt'.
 
-`make rtl` runs the controller's testbench in Icarus on the real-number model. It prints the model's comparison table at each gm scale, a pass or FAIL line for each case with the reason of every failed check, and the bench's five figures (`failures = 0` and so on). On the same clone it took 3.5 minutes on one core, beside other jobs.
+`make rtl` runs the controller's testbench in Icarus on the real-number model. It prints the model's comparison table at each gm scale, a pass or FAIL line for each case with the reason of every failed check, and the bench's five figures (`failures = 0` and so on).
 
 ## Block diagram
 
@@ -23,24 +23,27 @@ make rtl
             lpf_core (drawn core)
   inp  ->  gm1 (4) --> X --- gm3 (3) --> Y --+--> buffer --> outp
   inn       gq (3) <-'  |  ^           |     |   (AC-coupled     outn
-                        |  '- gm2 (3) <'     |    source
-                        '-> ff (2) -> vcpy   |    followers, 0.5 pF
-            Cx, Cy: cap_cmim, loss pair on Y |    ADC load)
-  cmfb at X (vcpx)    cmfb at Y (vcpy)       |
-        ^  irefx           ^  irefy          | vbb, ibuf
-        '--------- tune_dac -----------------'
-  ibias (20 uA PTAT) ->  5-bit current DAC, (18 + code) units, vcm replica
-  code4..code0       ->
+   |                    |  '- gm2 (3) <'     |    source
+   |                    '-> ff (2) -> vcpy   |    followers, 0.5 pF
+   |        Cx, Cy: cap_cmim, loss pair on Y |    ADC load)
+   |  cmfb at X (vcpx)    cmfb at Y (vcpy)   |
+   |        ^  irefx, vref ^  irefy, vref    | vbb, ibuf
+   |        '------ tune_dac ----------------'
+   |  ibias (20 uA PTAT) -> 5-bit current DAC, (17 + code) units of ibias / 48
+   |  code4..code0       -> replica of four ring units -> vref
+   |                        vbb from its own PTAT beta multiplier
+   '-- inputs' mean -----> vcm servo: moves vcm until the inputs' mean is vref
+                           vcm -> the driving stage's common-mode reference
 ```
 
-Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side with four ring PMOS loads a side. The feedforward rings (ff) copy gm3's common-mode current into Y's load bias.
+Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side with four ring PMOS loads a side. The feedforward rings (ff) copy gm3's common-mode current into Y's load bias. The replica in tune_dac sets the internal reference vref, and both CMFBs hold their node at it. The vcm pin is a separate node: a slow servo moves it until the common mode that the driving stage puts on the inputs equals vref, so that the driving stage's own common-mode offset reaches neither the gain nor the cutoff.
 
 | Block | File | Contents |
 |---|---|---|
 | gm_cell | spice/gm_cell.spice | pseudo-differential unit, inverting on each side |
-| lpf_core | spice/lpf_core.spice | gm1, gm2, gq and gm3, the feedforward rings into vcpy, a weak cross-coupled pair on Y, and the four integrating capacitors |
-| cmfb | spice/cmfb.spice | current-mode common-mode feedback for one node: an rppd and MIM averager, a proportional path, an integral path referred to vcm, and a pull-down for a latched start |
-| tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC, four-ring vcm replica, reference copies at a third of the DAC, vbb and the buffer bias |
+| lpf_core | spice/lpf_core.spice | gm1, gm2, gq and gm3, the feedforward rings into vcpy, a cross-coupled pair on Y (each side two of the ring's gate fingers in series), and the four integrating capacitors |
+| cmfb | spice/cmfb.spice | current-mode common-mode feedback for one node: an rppd and MIM averager, a proportional path, an integral path referred to the reference pins (vref in lpf_top), and a pull-down for a latched start |
+| tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC on a base of 17 units, the four-ring replica that sets vref, irefx and irefy at three times the DAC current, the vcm servo, vbb from its own beta multiplier, and the buffer bias |
 | buffer | spice/buffer.spice | AC-coupled NMOS source followers into the ADC |
 | lpf_top | spice/lpf_top.spice | the macro, with estimated wire loads between blocks |
 | trim_sar | rtl/trim_sar.sv | the power-up trim controller, successive approximation with a four-phase handshake |
@@ -52,10 +55,10 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | differential input, DC-coupled, common mode equal to vcm |
-| outp, outn | output | follower outputs into the ADC, 0.5 pF per side. Output common mode 0.21 to 0.34 V (0.21 V at ff, -40 C, 0.34 V at ss, 85 C) |
-| vcm | output | common-mode reference for the driving stage, gate-only, 0.44 to 0.72 V over the corners, crossings and codes (doc/crossings.md) |
-| ibias | input | 20 uA into the pin at 27 C, proportional to absolute temperature; the pin sits at 0.55 to 0.8 V |
+| inp, inn | input | differential input, DC-coupled. The driving stage sets its common mode from vcm through its own common-mode loop, within +-20 mV of vcm, and the servo moves vcm until this common mode equals vref |
+| outp, outn | output | follower outputs into the ADC, 0.5 pF per side. Output common mode at least 0.2 V and at most 0.37 V with ibias +-10 % (rows out_cm_ibias_high and out_cm_ibias_low) |
+| vcm | output | the driving stage's common-mode reference, driven by the vcm servo. It differs from vref by the driving stage's offset. A gate-only load of 0 to 1 pF is assumed |
+| ibias | input | 20 uA +-10 % into the pin at 27 C, proportional to absolute temperature; the pin sits at 0.55 to 0.8 V at 20 uA |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -115,10 +118,11 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests of the measurements, the layouts, our own rule check on the core, then `signoff run` on every configuration (what CI runs) |
+| `make test` | unit tests of the measurements, the layouts, then `signoff run` on every configuration (what CI runs), which includes our own rule check on the core (the rules bench) |
 | `make typical` | the trim search and the trimmed cutoff at the typical corner |
 | `make device-limits` | every MOS of lpf_top and of each bench deck against the kit's device generators (0.15 to 10 um a finger, L 0.13 to 10 um), with a table of the macro's device sizes (benches/device_limits.py) |
-| `make layout` | draws the ring test devices, the core and its fingered variant into build/layout |
+| `make layout` | draws the ring test devices, the core and its fingered variant into build/layout, with each core's extracted netlist, every ring drain counted once (layout/ring_drains.py) |
+| `make layout-rules` | our own check of LU.b and the wide-line spaces on the drawn core, outside CI, failing on a broken rule |
 | `make crossings` | the block benches and the trim sweep at the crossings of the ranges, outside CI, written to doc/crossings.md |
 | `make flow` | the kit's stock OpenROAD flow on trim_sar into build/flow |
 | `make rtl` | the controller's testbench in Icarus into build/rtl |
@@ -126,32 +130,37 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make model-params` | the model's parameters at tt (model/params_tt.txt), which the controller's testbench reads |
 | `make model-records` | records of the model too long for CI, written to doc/records whether met or not: the calibration over gm draws, the corner and temperature grid, and HD3 against amplitude |
 | `make model-hd3` | HD3 against amplitude (model/hd3.toml), the model's cubic term fitted to the transistors at each corner, into doc/records/model-hd3.md |
+| `make plots RUN=FOLDER` | redraws the datasheet's plots in doc/plots from the named run's folder (needs matplotlib) |
+| `make y-node` | Y's net conductance and the gain at codes 0, trimmed and 31 at every corner, into doc/records/y-node.md |
+| `make ibias-tolerance` | the trim at the two pairings of ibias and the driver's offset that bind the trim range, ten mismatch samples each, into doc/records/ibias-tolerance.md |
 
 `.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 693e18b with an empty HOME it took 27.5 minutes (1650 s) on 8 cores, and gave the figures above: signoff/filter.toml 26.3 minutes (its spec check 1399 s with the model, controller, trim-in-the-loop and flow benches among the others, its three planted faults 178 s), signoff/lpf_core.toml about 15 s, and the unit tests (49 s), layouts, rule check and the d_cosim build about 1 minute together with the Python packages. A later clean-clone run, of commit a59e10d (the bench helpers shared, no figure changed), exited 0 in 23.4 minutes (1402 s; the filter's spec check 1196 s, its faults 140 s) with the same worst figure on every row. The run of commit bea9188, before the benches were made faster, took 40.2 minutes; the benches' code pins are now set with `alter` and two step limits were relaxed where the figures do not move (see Notes on the measurements).
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spice`, which drives the macro as it will be used: the input from a stage whose output common mode is vcm, through 200 Ohm a side; the PTAT reference from a source with 10 MOhm output resistance; the code pins through 1 kOhm at the supply's level; and 0.5 pF a side at the outputs. Benches that need the trimmed code run their own search (`benches/search.spice`). It follows the controller's rule: five bits from 10000, then the final code must compare below 250 MHz and code + 1 above.
+Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spice`, which drives the macro as it will be used: the input through 200 Ohm a side from a driving stage whose output common mode follows the vcm pin through a common-mode loop of one pole (drive_cm_bw, 100 MHz unless a bench sets it), with an offset (cm_offset) and a load on the pin (drive_cm_load, 0.5 pF); the PTAT reference from a source with 10 MOhm output resistance, scaled by ibias_scale; the code pins through 1 kOhm at the supply's level; and 0.5 pF a side at the outputs. Benches that need the trimmed code run their own search (`benches/search.spice`). It follows the controller's rule: five bits from 10000, then the final code must compare below 250 MHz and code + 1 above.
 
 | Bench | Prints |
 |---|---|
 | trim (benches/trim.py) | found, code, fc_mhz, max_step_pct, fc_nominal_mhz (code 12), fc_code0_mhz, fc_code31_mhz, code_27c, drift_pct |
-| ac | out_cm_v (the follower outputs' common mode), gain_10m_db, peaking_db (largest gain above 10 MHz less the 10 MHz gain), fc_mhz, hp_corner_mhz |
+| ac | out_cm_v (the follower outputs' common mode), input_cm_error_mv (the inputs' common mode less vref), sink_headroom_mv and vbb_headroom_mv (drain above saturation of the follower sink and of vbb's PMOS), gain_10m_db, peaking_db (largest gain above 10 MHz less the 10 MHz gain), fc_mhz, hp_corner_mhz |
 | hd3 | hd3_dbc at 10 MHz and 200 mVpp differential, from Fourier correlators over four periods |
 | noise | noise_uv, differential output noise from 1 to 500 MHz from .noise |
 | power | power_mw from a transient |
-| cmloop | for each CMFB loop at codes 0 and 31: pm_deg, the low-frequency sign, the crossover and the least distance of T from -1, by Tian's double injection at the opened vcp net (post script benches/loopgain.py) |
-| startup | settle_us after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31 |
+| cmloop | at codes 0 and 31, for each CMFB loop and for the vcm servo's loop with the slowest driving stage (10 MHz, pin unloaded) and the fastest (1 GHz, 1 pF on the pin): pm_deg, the low-frequency sign, the crossover and the least distance of T from -1, by Tian's double injection at the opened vcp net or between the pin and the driving stage's reference input (post script benches/loopgain.py). Also x_trim_ratio and y_trim_ratio, each integral path's trim PMOS current over its reference copy |
+| startup | settle_us, the last time X's, Y's or the inputs' common mode lies more than 10 mV from vref, after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31, the driving stage 20 mV above the pin; ptat_settle_us for vbb's multiplier |
+| drive_cm | fc_sensitivity_pct_per_mv, the trimmed cutoff with the driving stage moved 5 mV each way at the code found; gain at 10 MHz, peaking and trim found with the driving stage 20 mV below and above the pin, each trimmed at its offset |
 | core_cap (signoff/lpf_core.toml) | cx_ff and cy_ff, each side's capacitance at X and Y of the core alone, biased as in the filter |
-| rules (signoff/lpf_core.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
-| model (benches/model.py) | fc_error_pct and code_difference: the model, with its parameters from this run's block simulations, against the transistors at the same corner (below) |
+| core_split (signoff/lpf_core.toml) | each node's capacitance split into MIM, gates, junctions, overlap and wiring, for the ring core and the fingered core; no row reads it |
+| rules (signoff/filter.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
+| model (benches/model.py) | fc_error_pct and code_difference: the model, with its parameters from this run's block simulations, against the transistors at the same corner (below); fc_error_code0_pct and fc_error_code31_pct at the ends of the range; gm2_units and gm3_units, the unit counts measured in the filter |
 | rtl (benches/rtl.py) | failures, reset_unknown_outputs, scaled_gm_code_error, missing_flagged, garbled_flagged from tb/trim_sar_tb.sv around the model, no corners |
 | cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached. A corner takes about 11.5 minutes in CI beside the other benches (the CI run of 693e18b) and 7.5 to 8 minutes alone (`signoff sim` of each corner) |
 | flow (benches/flow.py) | route_violations, setup_slack_ns and hold_slack_ns, worst of the slow and fast corners with a 5 % derate, from the stock flow's reports, no corners |
 
 ## The model and its bench
 
-model/lpf_model.sv solves the two integrators in real numbers with a fixed 10 ps step, with Cx and Cy apart, the output conductances at X and Y, each unit's excess phase to first order, the coupling's high-pass corner and the follower's gain and pole. The unit counts (gm1 4, gm2 3, gq 3, gm3 3) are the plan's and are not measured, so a core built with other counts disagrees with the model. The model bench runs three ngspice decks at the corner being judged and writes the parameter file from them:
+model/lpf_model.sv solves the two integrators in real numbers with a fixed 10 ps step, with Cx and Cy apart, the output conductances at X and Y, each unit's excess phase to first order, the coupling's high-pass corner and the follower's gain and pole. The unit counts (gm1 4, gm2 3, gq 3, gm3 3) are the plan's. The bench measures gm2's and gm3's counts in the filter and holds each within 3 % of 3 (rows model_gm2_units and model_gm3_units), so a core built with other counts fails there. The model bench runs three ngspice decks at the corner being judged and writes the parameter file from them:
 
 - one unit (the schematic gm_cell) with its gates and outputs held at the filter's X voltages, at each of the 32 codes, for gm, its phase at 250 MHz and the output conductance, beside the transistor filter's comparison at each code, from which the controller's rule gives the transistors' code;
 - the filter's response at that code, and its operating point, which sets the unit's and the open filter's bias;
@@ -170,17 +179,18 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
 - The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
 - The startup bench's transient runs with a 250 ps step limit and the hd3 bench's with 100 ps. At tt, with both temperature ends, the settling times matched those with 100 ps to four digits and HD3 matched that with 50 ps within 0.01 dB, each from its own `signoff sim` run.
-- The own rule rows of the core get no value from signoff, which takes no figure from a command that reads no netlist. `make layout-rules` runs the same script on the same GDS in `make test` and fails on a broken rule (see signoff/pending).
+- Our own rule rows of the core (LU.b and the wide-line spaces) stand in signoff/filter.toml, a configuration of kind models, because a configuration of kind analog takes no figure from a command bench that reads no netlist. The rules bench runs layout/rules.py on the drawn core's GDS once, with no corners. `make layout-rules` runs the same script outside CI.
 
 ## Departures from the plan
 
 - The ring device is a cross of four rectangular gates (W 1.52 um), because the kit forbids annular gates.
-- cmfb has a vcm port beside the plan's ports. Its integral path compares the node with a copy of the reference whose gate is vcm, so that gm1 (biased from vcm by the driving stage) and gm2 (biased from Y) share one reference.
+- The replica's node is an internal reference, vref, and not the vcm pin. Both CMFBs are referred to vref through two reference pins (refp and refn) that cmfb has beside the plan's ports. The vcm pin is driven by a servo in tune_dac, which has inp, inn and vref as extra ports and moves the pin until the inputs' common mode equals vref. With the pin as the reference, as planned, every millivolt of the driving stage's offset moved the gain or the cutoff. A servo could not take the offset out on that node, because a correction put on the pin would move the reference by the same amount, and the loop would have no gain.
 - Each CMFB has an integral path beside the plan's proportional path, and senses its node's mean through an rppd and MIM averager rather than a sense ring on each side.
-- lpf_core holds two more kinds of device on top of the plan's: feedforward rings from X into vcpy, and a weak cross-coupled pair on Y (plain devices, W 0.65 um, L 2 um, because the smallest ring would be ten times too strong).
+- lpf_core holds two more kinds of device on top of the plan's: feedforward rings from X into vcpy, and a cross-coupled pair on Y that takes back about half of Y's output conductance. Each side of the pair is two of the ring's gate fingers (W 0.38 um, L 0.3 um) in series, an eighth of a ring unit, so that its gm follows the rings' over process, temperature and code.
 - The load rings are L = 0.3 um, four a side in each gm_cell, and gq is three units.
-- The DAC feeds the replica and the references at a third of their current (1 to 3), not a quarter, and the vcm replica is four ring units.
-- vbb is a ring diode raised by a PTAT current, not vcm raised by the DAC's current, so it no longer follows the code. The follower output sits at 0.21 V at ff, -40 C, below the plan's 0.25 V, with the sinks saturated there (doc/crossings.md).
+- The DAC's base is 17 units, not 18, because the loss canceller on Y raised Q and moved every corner about one code down.
+- The DAC feeds the replica and the references at a third of their current (1 to 3), not a quarter, and the replica is four ring units.
+- vbb is a ring diode raised by a current through rppd, not a copy of vcm raised by the DAC's current. The current comes from vbb's own beta multiplier, so the shift follows neither the code, nor ibias, nor the resistors' corner. The follower output sits at 0.21 V at ff, 1.08 V, -40 C, below the plan's 0.25 V, with the sinks saturated there (doc/crossings.md).
 
 ## Design notes
 
