@@ -1,6 +1,6 @@
 # lpf250: trimmed 250 MHz gm-C low-pass filter, IHP SG13G2
 
-lpf250 is a second-order low-pass channel filter for the baseband of a wideband receiver. It is a hard macro with a differential input at the driving stage's common mode and AC-coupled source-follower outputs that drive an ADC of 0.5 pF per side. The cutoff (the -3 dB frequency, referred to the gain at 10 MHz) is 250 MHz, and a 5-bit code trims it at power-up through the transconductance of every unit. The transconductors are built from concentric (ring) NMOS and PMOS devices, so each integrating node sees one small drain junction per device.
+lpf250 is a second-order low-pass channel filter for the baseband of a wideband receiver. It is a hard macro with a DC-coupled differential input, a common-mode reference pin (vcm) for the driving stage, and AC-coupled source-follower outputs that drive an ADC of 0.5 pF per side. The cutoff (the -3 dB frequency, referred to the gain at 10 MHz) is 250 MHz, and a 5-bit code trims it at power-up through the transconductance of every unit. The transconductors are built from concentric (ring) NMOS and PMOS devices, so each integrating node sees one small drain junction per device.
 
 Each figure below is marked with its source:
 
@@ -14,12 +14,18 @@ Unless a line says otherwise, the figures come from one run of `.ci/run` on a cl
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | differential input, DC-coupled; common mode equal to vcm |
+| inp, inn | input | differential input, DC-coupled. The driving stage sets its common mode from vcm through its own common-mode loop, within +-20 mV of vcm, and the servo moves vcm until this common mode equals vref |
 | outp, outn | output | source-follower outputs, 0.5 pF per side |
-| vcm | output | common-mode reference for the driving stage, gate-only |
+| vcm | output | the driving stage's common-mode reference, driven by the vcm servo. A gate-only load is assumed |
 | ibias | input | bias current into the pin, 20 uA at 27 C, proportional to absolute temperature |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | |
+
+## Common mode
+
+The replica in tune_dac turns the DAC current into the internal reference vref, and both common-mode loops hold their node (X and Y) at vref. Every NMOS ring is then biased as the replica, provided that the inputs sit at vref too. The vcm pin is therefore not vref. A slow servo in tune_dac compares the inputs' mean, taken through rppd, with vref and moves the pin until the two agree, so that the driving stage's own common-mode offset reaches neither the gain nor the cutoff. The pin ends one driving-stage offset away from vref.
+
+The servo's loop runs through the driving stage's common-mode loop. It is judged with the slowest driving stage that we state and no load on the pin, and with the fastest and 1 pF (rows servo_margin_slow_driver and servo_margin_fast_driver). The servo's integrating capacitor hangs from vref, so the pin follows a code step at once and the trim needs no extra settling for it.
 
 ## Operating conditions
 
@@ -27,47 +33,59 @@ Unless a line says otherwise, the figures come from one run of `.ci/run` on a cl
 |---|---|---|---|---|
 | Supply vdd | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -40 | 27 | 85 | C |
-| ibias at 27 C (PTAT, source resistance 10 MOhm or more) | | 20 | | uA |
-| Input common mode (equal to vcm) | 0.44 | | 0.72 | V |
+| ibias at 27 C (PTAT, source resistance 10 MOhm or more) | 18 | 20 | 22 | uA |
+| Driving stage's common-mode offset from vcm | -20 | | 20 | mV |
+| Driving stage's common-mode loop bandwidth | 10 | | 1000 | MHz |
+| Load on the vcm pin | 0 | | 1 | pF |
 | Source resistance per input side | | 200 | | Ohm |
 | Output load per side | | 0.5 | | pF |
-| Output common mode | 0.21 | | 0.34 | V |
 | Code pins, source resistance | | 1 | | kOhm |
 
-The vcm and output common-mode ranges are from the block benches at the crossings of the ranges (doc/crossings.md, `make crossings` on commit 14c6a68, schematic blocks with the extracted core).
+The ibias tolerance and the driving stage's offset hold together. The rows judge the two at once where they bind the trim range (0.9 times ibias with the driving stage 20 mV below vcm at ss_cold, 85 C, and 1.1 times with 20 mV above at ff_hot, -40 C), and ibias alone where it binds the follower's sinks, vbb and the output common mode.
+
+| Characteristic | Value |
+|---|---|
+| Inputs' common mode, after the servo | vref, which lies at 0.43 to 0.72 V over the crossings and codes (the replica's voltage in the crossings record of commit bd85753, made before the pin was split from it) |
+| Trimmed cutoff against the driving stage's common mode | at most 0.12 %/mV (row fc_driver_sensitivity), figure under Results |
+| Output common mode, ibias +-10 % | at least 0.2 V and at most 0.37 V (rows out_cm_ibias_high and out_cm_ibias_low), figures under Results |
+| ibias pin voltage at 20 uA | 0.55 to 0.79 V over the crossings (crossings record, commit bd85753) |
 
 ## Trim
 
-The cutoff is set by the DAC current, (18 + code) units of ibias / 48, which every unit's bias follows through the vcm replica. At power-up the system applies a 10 MHz and a 250 MHz tone together, and trim_sar searches for the code where the gain at 250 MHz crosses the gain at 10 MHz minus 3 dB:
+The cutoff is set by the DAC current, (17 + code) units of ibias / 48. The PMOS mirror copies it three times into each CMFB reference and twelve times into the replica's four ring units, so every input ring carries (17 + code) units of ibias / 16. At power-up the system applies a 10 MHz and a 250 MHz tone together, and trim_sar searches for the code where the gain at 250 MHz crosses the gain at 10 MHz minus 3 dB:
 
-1. The common-mode loops settle after the supply ramp (0.28 us at most, extracted).
+1. The common-mode loops and the vcm servo settle after the supply ramp (common-mode settling under Results).
 2. A rising edge on start begins the search at code 10000. For each bit the controller raises meas_request with the code on the pins, and the tester answers with meas_valid and one of meas_above (the cutoff lies above 250 MHz) or meas_below. An answer above clears the bit.
-3. After five bits the controller measures the final code and code + 1. done is set when the final code compares below and code + 1 above.
-4. fail is set, and the code held, when code 31 compares below, code 0 compares above, the check disagrees, an answer is garbled (both flags or neither, or unknown), or no meas_valid arrives within 4000 clocks.
+3. After five bits the controller measures the final code and then code + 1. done is set, with the final code on the pins, when the final code compares below and code + 1 above. A check answered the other way is asked once more, and the trim fails only when the second answer agrees with the first.
+4. fail is set when the search ends at code 31, which has no code + 1, when a check fails twice (code 0 comparing above included), when an answer is garbled (both flags or neither, or unknown), or when meas_valid does not rise, or does not fall, within 4000 clocks.
 
-The handshake is four-phase. meas_valid passes two flip-flops in the controller, meas_request falls when an answer is taken, and the next code is requested only after meas_valid has fallen. The tester must hold meas_above and meas_below with meas_valid until meas_request falls.
+Every fail leaves the search's result on the code pins: the last code that compared below, or 00000 when none did.
+
+The handshake is four-phase, so it needs no shared clock. clk is the controller's own clock, and the tester answers in its own time. meas_valid passes two flip-flops, meas_request falls when an answer is taken, and the next code is requested only after meas_valid has fallen. A new search also waits for meas_valid low before its first request.
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | input | the tester's clock, 50 MHz |
-| rst_n | input | asynchronous reset, active low |
-| start | input | a rising edge starts a search; ignored during a search |
-| meas_valid | input | the tester's answer is present |
-| meas_above, meas_below | input | one-hot answer for the present code |
-| meas_request | output | asks for a comparison at the present code |
+| clk | input | the controller's own clock, 50 MHz in the flow's constraints |
+| rst_n | input | reset, active low. Asserted asynchronously and released through two flip-flops, so the controller leaves reset at the second rising edge of clk after rst_n rises |
+| start | input | a rising edge starts a search, ignored during a search. Passes two flip-flops |
+| meas_valid | input | the tester's answer is present. Asynchronous to clk, passes two flip-flops |
+| meas_above, meas_below | input | one-hot answer for the present code. Set no later than meas_valid and held until meas_request falls |
+| meas_request | output | asks for a comparison at the present code, falls when an answer is taken |
 | code[4:0] | output | trim code, 10000 after reset |
 | busy, done, fail | output | status |
+
+The flow times no input against clk. rst_n is a false path, and start and the three answer inputs are held to the registers by a maximum delay of one clock period, so the answer flags have settled a period before they are read.
 
 Timing of the trim:
 
 | Item | Value | Source |
 |---|---|---|
-| Comparisons per trim | 7 | logic |
+| Comparisons per trim ending done | 7, up to 9 when a check is asked again | logic |
 | Answer time-out | 4000 clocks, 80 us at 50 MHz | logic |
 | Handshake overhead per answer | about 8 clocks (160 ns) | cosim |
 | Trim on transistors, from start to done | 3.17 us (tt, ss_cold), 3.31 us (ff_hot) | extracted, cosim |
 
-In the cosim bench the tester waits 40 to 300 ns after each code change, longer for larger steps, because the common-mode loops take about 0.3 us to bring the units to a new current, and then correlates over one 100 ns window. A system tester needs the same care: a code next to the boundary is only about 0.06 dB from it, and the check of the final code and code + 1 fails if an answer comes out differently the second time.
+In the cosim bench the tester waits 40 to 300 ns after each code change, longer for larger steps, because the common-mode loops take about 0.3 us to bring the units to a new current, and then correlates over one 100 ns window. A system tester needs the same care. A code next to the boundary is only about 0.06 dB from it. A wavering answer to a check costs one comparison more, and the trim ends in fail when the tester gives the same wrong answer twice.
 
 ## Results
 
@@ -140,5 +158,6 @@ Drawn core, 84.85 by 47.4 um (layout/lpf_core.tcl):
 - HD3 against amplitude on transistors: the hd3 bench in CI runs at 200 mVpp only, and the record runs the transistors at 100, 200 and 400 mVpp; the curve between them is the model's.
 - Noise is from .noise on the linearised circuit. ngspice has no periodic noise analysis.
 - The buffer, the CMFBs and the DAC are schematics with estimated wire loads. Only lpf_core is drawn and extracted.
-- The controller is not drawn into the macro. Its OpenROAD run is a block of its own, and its placement beside the analog core and the clock's route from the tester are not analysed.
+- The controller is not drawn into the macro. Its OpenROAD run is a block of its own, and its placement beside the analog core and the route of its clock are not analysed.
+- The driving stage is the fixture's model: a common-mode loop of one pole that follows vcm with an offset. The servo's stability is shown only at the two ends of the bandwidth and load ranges under Operating conditions.
 - The trim in the loop runs at the three nominal corners, each at its own temperature, without mismatch.
