@@ -32,7 +32,8 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - The load rings use L = 0.3 um, because at 0.5 um their fT of about 1 GHz put the vcp pole
        inside the Y loop. The X loop was then made stronger than planned (msense 1.2), because a
        stiffer X weakens the positive X to Y to X common-mode loop that the Y loop must hold. An
-       integral path in each CMFB holds the node at vcm in DC.
+       integral path in each CMFB holds the node at vcm in DC (at vref since the sixth review,
+       case 1).
      - cmloop at codes 0 and 31, every corner, pm_deg and each crossover.
    * - 3
      - Trim range centred on code 16 leaves no code at the slow, hot corner.
@@ -49,7 +50,8 @@ severity, what was done, and the test or run that covers it. Rows marked open st
    * - 5
      - Start-up row blind to a latch, since settling was taken against each node's own final value.
      - blocks
-     - settle_us is taken against vcm with a 10 mV window and fails if the node never comes back.
+     - settle_us is taken against vcm with a 10 mV window and fails if the node never comes back
+       (against vref, with the inputs' common mode too, since the sixth review, case 1).
        The bench also starts from X at vss and Y at vdd.
      - startup, both starts, codes 0 and 31, both temperature ends.
    * - 6
@@ -230,7 +232,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - risks rows
      - Y's CMFB refers Y to the inputs' mean (refp and refn through rppd), and part of each
        reference sink follows the same mean. X stays on vcm. Not AC coupling, whose re-bias node
-       would outlast a 1 us wake-up.
+       would outlast a 1 us wake-up. (Replaced by the vcm servo and vref in the sixth review, case 1.)
      - drive_cm: gain_10m_cm_low, gain_10m_cm_high (0.25 dB inside the limits), peaking and trim
        found at 20 mV below and above vcm, every corner, both temperature ends, each trimmed at its
        offset (note on the driver's common mode).
@@ -277,10 +279,10 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - The documents claimed that the ring saves junction capacitance, while with the drain counted
        once it saves about 1.5 fF a side at X in the devices.
      - text
-     - The split of X and Y (MIM, gates, junctions, overlap, wiring) is measured for the ring and
-       the fingered core from one bench and written in the README, the datasheet and the core's
-       layout note.
-     - core_split at tt, both cores.
+     - The core_split bench measures the split of X and Y (MIM, gates, junctions, overlap, wiring)
+       for the ring core and the fingered core. The ring's saving in the README, the datasheet and
+       the core's layout note is to be taken from that split, in the run that they name.
+     - core_split at tt, both cores, in the clean-commit run that the README names.
    * - 7
      - A tester that answers near the boundary can disagree with itself, and the trim then ended in
        fail with code + 1 (above 250 MHz) on the pins. rst_n was released asynchronously, and the
@@ -289,8 +291,10 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - A check that would fail is asked once more, and fails only if both answers agree. Every fail
        leaves the search's result on the pins. rst_n is released through two flip-flops, and the
        answer inputs are asynchronous to clk with a one-period max delay.
-     - rtl cases flipped_*, missing_next*, garbled_code_again, reset_in_search; the flow; cosim
-       with a 3.7 us transient (notes on the repeated check and on the reset and clock).
+     - rtl cases flipped_*, missing_next*, garbled_code_again, reset_in_search; the flow with the
+       constraints of the reset and the answer inputs; cosim with a 3.7 us transient, which leaves
+       room for one check asked again, in the clean-commit run that the README names (notes on the
+       repeated check and on the reset and clock).
    * - 8
      - The model was compared with the transistors only at its fit code, and the unit counts went
        to a log, one of them with the wrong sign.
@@ -304,9 +308,10 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        changes.
      - text
      - typical draws the layout first. model/records.py refuses a tree with changes, and
-       ``make plots`` redraws the datasheet's plots from a named run. The records are regenerated
-       on a clean commit.
-     - a fresh-clone ``make typical``; the unit tests of records.py and plots.py.
+       ``make plots`` redraws the datasheet's plots from a named run, so the records and the plots
+       can only be made from a clean commit and its run.
+     - a fresh-clone ``make typical``; the unit tests of records.py and plots.py;
+       ``make model-records`` and ``make plots`` on the clean commit that the README names.
    * - 10
      - The unit order came from a greedy search, and the innermost gm3 unit faced the cross-coupled
        pair instead of a ring.
@@ -380,7 +385,8 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - The README and the datasheet named an old run, the controller's section contradicted the RTL,
        and three records and the core's layout note described older trees.
      - text
-     - The README, the datasheet, the records and the core's layout note are written again from one
-       clean commit and its CI run.
+     - The controller's section follows the RTL and its constraints. Every figure of the README and
+       the datasheet, the three records and the core's layout note are to come from one clean commit
+       and its CI run.
      - The run named in the README.
 
