@@ -13,7 +13,7 @@ make typical
 make rtl
 ```
 
-`make typical` draws the layouts into build/layout (Magic's log) and runs the trim bench at tt, at 27 C and at both ends of the temperature range, on the extracted core. It prints one line of figures for each temperature (`trim tt: found=1, code=N, fc_mhz=..., ...`), one line for each row, and the blocks that stayed schematics. The rows say 'met on the schematic' although the core is simulated as extracted. At 27 C it should find the code of the trim table under Results and the cutoff of the row 'Cutoff after trim, tt'.
+`make typical` draws the layouts into build/layout, printing Magic's log, and runs the trim bench at tt, at 27 C and at both ends of the temperature range, on the extracted core. It prints one line of figures for each temperature (`trim tt: found=1, code=N, fc_mhz=..., ...`), one line for each row, and the blocks that stayed schematics. The rows say 'met on the schematic' although the core is simulated as extracted. At 27 C it should find the code of the trim table under Results and the cutoff of the row 'Cutoff after trim, tt'.
 
 `make rtl` runs the controller's testbench in Icarus on the real-number model. It prints the model's comparison table at each gm scale, a pass or FAIL line for each case with the reason of every failed check, and the bench's five figures (`failures = 0` and so on).
 
@@ -56,9 +56,9 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, DC-coupled. The driving stage sets its common mode from vcm through its own common-mode loop, within +-20 mV of vcm, and the servo moves vcm until this common mode equals vref |
-| outp, outn | output | follower outputs into the ADC, 0.5 pF per side. Output common mode at least 0.2 V and at most 0.37 V with ibias +-10 % (rows out_cm_ibias_high and out_cm_ibias_low) |
+| outp, outn | output | follower outputs into the ADC, 0.5 pF per side. Output common mode held to at least 0.2 V and at most 0.37 V at the ends of the ibias tolerance that bind it (rows out_cm_ibias_high and out_cm_ibias_low) |
 | vcm | output | the driving stage's common-mode reference, driven by the vcm servo. It differs from vref by the driving stage's offset. A gate-only load of 0 to 1 pF is assumed |
-| ibias | input | 20 uA +-10 % into the pin at 27 C, proportional to absolute temperature; the pin sits at 0.55 to 0.8 V at 20 uA |
+| ibias | input | 20 uA +-10 % into the pin at 27 C, proportional to absolute temperature; the pin sits at 0.55 to 0.79 V at 20 uA (doc/crossings.md) |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

@@ -47,7 +47,7 @@ The ibias tolerance and the driving stage's offset hold together. The rows judge
 |---|---|
 | Inputs' common mode, after the servo | vref, which lies at 0.43 to 0.72 V over the crossings and codes (the replica's voltage in the crossings record of commit bd85753, made before the pin was split from it) |
 | Trimmed cutoff against the driving stage's common mode | at most 0.12 %/mV (row fc_driver_sensitivity), figure under Results |
-| Output common mode, ibias +-10 % | at least 0.2 V and at most 0.37 V (rows out_cm_ibias_high and out_cm_ibias_low), figures under Results |
+| Output common mode | held to at least 0.2 V and at most 0.37 V at the ends of the ibias tolerance that bind it (rows out_cm_ibias_high and out_cm_ibias_low), figures under Results |
 | ibias pin voltage at 20 uA | 0.55 to 0.79 V over the crossings (crossings record, commit bd85753) |
 
 ## Trim
