@@ -107,7 +107,9 @@ The range is centred on the extracted core: code 31 at ss, 85 C reaches 276.8 MH
 
 ![lpf_core](doc/lpf_core.png)
 
-lpf_core is 84.85 by 47.4 um, drawn by one Magic Tcl script (layout/lpf_core.tcl) from the ring cell (layout/ring.tcl) and the kit's device generators. It is clean in the kit's DRC deck and matches its schematic in LVS (signoff/lpf_core.toml). The units of each transconductor are interleaved along a row with mirror-symmetric halves, and the capacitors of each pair stand side by side. Extraction adds 44 fF at X and 22 fF at Y per side (tt) to the schematic's core, and the MIMs are sized for that. A plain fingered version of the same core carries 6 fF less at X as extracted, because Magic counts each ring's shared drain twice. doc/core-layout.md has the floorplan, the node capacitances and the comparison, and doc/notes/node-capacitance-budget.md the budget of each node.
+lpf_core is 89.65 by 47.9 um (the GDS from `make layout` on commit 7cce892), drawn by one Magic Tcl script (layout/lpf_core.tcl) from the ring cell (layout/ring.tcl) and the kit's device generators. It holds 30 ring NMOS, 104 ring PMOS loads, 36 dummy rings, a cross-coupled pair of two 0.38/0.3 um gate fingers in series a side, and MIMs of 12.15 um at X and 10.65 um at Y. DRC and LVS are checked in signoff/lpf_core.toml, and the core is clean in the kit's DRC deck and matches its schematic (`signoff run signoff/lpf_core.toml --only drc,lvs,pex` on commit 7cce892). The units of each transconductor are interleaved along a row with mirror-symmetric halves, and the capacitors of each pair stand side by side.
+
+Extraction, with each ring drain counted once, adds 32.7 fF at X and 18.6 fF at Y per side to the schematic's core at tt, and the MIMs are centred on the extracted netlist. A plain fingered version of the same core, with the kit's two-finger devices in place of the rings, carries 5.9 fF more at X and 1.8 fF more at Y. At X 4.4 fF of that is wiring, since the fingered drain metal faces vcpx and vdd, and 1.5 fF is the devices, almost all of it drain junction. These figures come from `signoff sim signoff/lpf_core.toml core_cap --corner tt --samples 0` and `core_split` on commit 7cce892, the larger side. The document Core layout has the floorplan, the node capacitances and the comparison, and the note Node capacitance budget the budget of each node.
 
 ## Tools
 
