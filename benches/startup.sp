@@ -23,8 +23,8 @@ bholdyn xdut.yn 0 i=v(hold)*(v(xdut.yn)-v(vdd))/100
 rhold hold 0 1meg
 
 * COMMON-MODE ERROR
-* The largest distance of the two nodes' and the inputs' common modes from the internal reference. X is held
-* at vref, Y at the inputs, and the inputs reach vref once the vcm servo has taken up the driver's offset.
+* The largest distance of the two nodes' and the inputs' common modes from the internal reference. X and Y
+* are held at vref, and the inputs reach it once the vcm servo has taken up the driver's offset.
 berror error 0 v=max(max(abs((v(xdut.xp)+v(xdut.xn))/2-v(xdut.vref)), abs((v(xdut.yp)+v(xdut.yn))/2-v(xdut.vref))),
 + abs((v(inp)+v(inn))/2-v(xdut.vref)))
 rerror error 0 1meg

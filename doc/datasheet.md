@@ -149,7 +149,7 @@ Output noise density, differential, at the trimmed code (extracted, noise bench,
 
 ![noise](plots/noise.png)
 
-Drawn core, 84.85 by 47.4 um (layout/lpf_core.tcl):
+Drawn core, 89.65 by 47.9 um (layout/lpf_core.tcl, commit 7cce892):
 
 ![lpf_core](lpf_core.png)
 
