@@ -117,7 +117,9 @@ ecode0 drive0 0 vdd 0 {bit0}
 
 .control
 * Trapezoidal integration for the trim, because at a 100 ps step gear's second order reads the margin
-* 0.13 dB low at tt, half a code, and trapezoidal integration 0.04 dB.
+* 0.13 dB low at tt, half a code, and trapezoidal integration 0.04 dB. A 150 ps limit reads it about 0.03 dB
+* lower again and takes 70 % of the time. The codes reached (8, 16, 5 at tt, ss_cold, ff_hot) were those of
+* the 100 ps limit.
 option method=trap
 save v(inp) v(inn) v(outp) v(outn) v(start_level) v(level4) v(level3) v(level2) v(level1) v(level0)
 + v(done) v(fail) v(window) v(margin)
@@ -125,7 +127,7 @@ save v(inp) v(inn) v(outp) v(outn) v(start_level) v(level4) v(level3) v(level2) 
 * unchanged code.
 * The state at the end is read 10 ns before the stop, because the last time point can fall a rounding
 * error short of it.
-tran 100p 3.7u
+tran 150p 3.7u
 set tend = 3.69u
 
 * TRIM

@@ -16,9 +16,11 @@ vsup vdd 0 {vdd}
 .include search.spice
 
 .control
-* The coupling corner near 0.7 MHz leaves a slow tail, so the window starts after 600 ns. A 100 ps step
-* limit, 330 points a period of the third harmonic, gives HD3 within 0.01 dB of a 50 ps limit (tt).
-tran 100p 1u 600n
+* The coupling corner near 0.7 MHz leaves a slow tail, so the window starts after 600 ns. HD3 still rises by
+* about 1 dB from this window to one at 1.2 to 1.6 us (ss_cold, 85 C, code 31), so the window is not moved
+* earlier. A 250 ps step limit, 130 points a period of the third harmonic, gives HD3 within 0.01 dB of a
+* 100 ps limit (ss_cold, 85 C, code 31 and ff_hot, -40 C).
+tran 250p 1u 600n
 meas tran is1 integ v(s1) from=600n to=1u
 meas tran ic1 integ v(c1) from=600n to=1u
 meas tran is3 integ v(s3) from=600n to=1u

@@ -37,12 +37,12 @@ foreach code 0 31
     alterparam code=$code
     alterparam latched=$start
     reset
-    * A 250 ps step limit gives the settling times of a 100 ps limit to four digits (tt, both
-    * temperatures, `signoff sim` of each) in half the time.
-    tran 250p 1.2u
+    * No tone runs here, so a 500 ps step limit gives the settling times of a 250 ps limit to four digits
+    * (ss_cold, 85 C). The stop leaves 0.35 us after the slowest settling, 0.60 us at ss_cold, 85 C.
+    tran 500p 0.95u
 
     * The clock starts when vdd reaches 90 %, or at the release.
-    meas tran vfinal find v(vdd) at=1.2u
+    meas tran vfinal find v(vdd) at=0.95u
     let v90 = 0.9 * vfinal
     meas tran t90 when v(vdd)=$&v90 rise=1
     let tstart = t90
@@ -52,13 +52,13 @@ foreach code 0 31
     * vbb's current comes from a self-biased multiplier in tune_dac, whose start is timed on the ramp by its
     * PMOS gate. vbb itself follows more slowly, as it charges the buffer's coupling capacitors.
     if $start eq 0
-      meas tran ptat_final find v(xdut.xdac.ptat_p) at=1.2u
+      meas tran ptat_final find v(xdut.xdac.ptat_p) at=0.95u
       let ptat_error = abs(v(xdut.xdac.ptat_p) - ptat_final)
       meas tran ptat_last when ptat_error=10m cross=last
       let ptat_settle_us = (ptat_last - tstart) / 1u
       print ptat_settle_us
     end
-    meas tran errend find v(error) at=1.2u
+    meas tran errend find v(error) at=0.95u
     meas tran tlast when v(error)=10m cross=last
     if errend lt 10m
       let settle_us = (tlast - tstart) / 1u

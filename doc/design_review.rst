@@ -370,7 +370,9 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - On a machine with other jobs, the clean-clone CI ran the cosim bench out of its 15-minute
        time-out at tt and ss_cold.
      - blocks
-     - The benches' runs were cut to a third of their time-outs (note on the benches' CPU time).
+     - startup and hd3 run at longer step limits with the same figures, startup stops at 0.95 us,
+       and cosim at a 150 ps limit reaches the same codes. cosim can't be cut to a third of 15
+       minutes, so its time-out is three times its CPU time (note on CI past its CPU budget).
      - A clean-clone ``.ci/run`` with ``time``, recorded in the README.
    * - 5
      - The drain correction was unguarded: with the PMOS ring left unnamed, or no ring named, the
