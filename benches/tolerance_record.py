@@ -21,7 +21,17 @@ FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
-def read_runs(folder):
+MISSED = re.compile(r"(?m)^row \S+, missed ")
+
+
+def finished(returncode, printed):
+    """signoff sim exits 1 when a row misses, and the record wants those runs too. Any other exit fails."""
+    if returncode == 0:
+        return True
+    return returncode == 1 and bool(MISSED.search(printed)) and "Not a sign-off" in printed
+
+
+def read_runs(folder, samples=None):
     """{sample: figures} from the trim bench's run folders under one `signoff sim --out`, 0 for the nominal."""
     runs = {}
     bench = Path(folder) / "spec" / "trim"
@@ -42,6 +52,8 @@ def read_runs(folder):
             raise RecordError(f"{log}: {error}") from None
     if 0 not in runs:
         raise RecordError(f"{bench} holds no nominal run")
+    if samples is not None and sorted(runs) != list(range(samples + 1)):
+        raise RecordError(f"{bench} holds runs {sorted(runs)}, not the nominal and samples 1 to {samples}")
     return runs
 
 
@@ -83,11 +95,12 @@ def simulate(case, samples, jobs, out):
     command = ["signoff", "sim", "signoff/filter.toml", "trim", "--corner", corner, "--at", f"temp={temp}",
                "--at", f"ibias_scale={scale}", "--at", f"cm_offset={offset}", "--samples", str(samples),
                "-j", str(jobs), "--out", str(folder)]
-    with open(Path(out) / f"{name}.log", "w") as log:
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise RecordError(f"signoff sim for ibias {name} exited {done.returncode}; see {out}/{name}.log")
-    return name, read_runs(folder)
+    log = Path(out) / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    if not finished(done.returncode, log.read_text(errors="replace")):
+        raise RecordError(f"signoff sim for ibias {name} exited {done.returncode}; see {log}")
+    return name, read_runs(folder, samples)
 
 
 def main(argv=None):
@@ -108,7 +121,7 @@ def main(argv=None):
         return 1
     missed = [name for name in results if not all(holds(figures) for figures in results[name].values())]
     print(f"wrote {args.out}" + (f"; the trim misses at ibias {', '.join(missed)}" if missed else ""))
-    return 1 if missed else 0
+    return 2 if missed else 0
 
 
 if __name__ == "__main__":

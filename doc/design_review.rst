@@ -354,9 +354,12 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - The largest step reached 4.36 % in one of ten mismatch samples at ff, -40 C and ibias 1.1
        times.
      - blocks
-     - The mismatch of the CMFB's integral path held X and Y a few millivolts from vref. Its hold pair
-       and reference copy are now L 4 um and 19 um2 a device (note on the integrator's range).
-     - ``make ibias-tolerance``, ten samples at each joint pairing (doc/records/ibias-tolerance.md).
+     - Open. In that sample Y's integrator ends its range (its trim PMOS nearly off), and Y rests
+       9.3 mV below vref. Three attempts (the hold pair at L 4 um, Y's nref up to 8, the reference
+       mirror at L 4 um) either left the sample out of range or moved Y 5 to 13 mV off vref at other
+       corners. The miss stands in signoff/pending at 4.37 % (note on the integrator's range).
+     - ``make ibias-tolerance``, ten samples at each joint pairing (record of the trim at the ends of
+       the ibias and driver tolerances).
    * - 3
      - X's sense mirror had 19.2 um fingers, where the PSP model carries too little current, so the
        signed-off loop margin was an artefact. Y's sense mirror, both cint devices and the multiplier's

@@ -65,3 +65,23 @@ def test_a_missing_log_a_missing_figure_or_a_garbled_value_fails(tmp_path):
     write_run(tmp_path / "c", "nominal_sample_1")
     with pytest.raises(RecordError, match="no nominal"):
         tolerance_record.read_runs(tmp_path / "c")
+
+
+def test_a_row_missed_by_signoff_still_gives_a_record_but_nothing_else_does():
+    missed = ("row trim_step_mismatch, missed on the schematic: 4.36853 % (at most 4) at ff_hot sample 10\n"
+              "Not a sign-off. Schematic of cmfb; runs in build/x\n")
+    assert tolerance_record.finished(0, "")
+    assert tolerance_record.finished(1, missed)
+    assert not tolerance_record.finished(1, "Traceback (most recent call last):\n")
+    assert not tolerance_record.finished(1, "row trim_step, met on the schematic: 3.4 %\nNot a sign-off.\n")
+    assert not tolerance_record.finished(2, missed)
+
+
+def test_a_sample_that_never_ran_fails(tmp_path):
+    write_run(tmp_path, "ff_hot_temp_-40.0")
+    write_run(tmp_path, "ff_hot_temp_-40.0_sample_1")
+    write_run(tmp_path, "ff_hot_temp_-40.0_sample_3")
+    with pytest.raises(RecordError, match="not the nominal and samples 1 to 3"):
+        tolerance_record.read_runs(tmp_path, samples=3)
+    write_run(tmp_path, "ff_hot_temp_-40.0_sample_2")
+    assert sorted(tolerance_record.read_runs(tmp_path, samples=3)) == [0, 1, 2, 3]

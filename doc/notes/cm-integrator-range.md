@@ -11,3 +11,17 @@ A static error of 11 mV remained at ff, 85 C and code 31, which failed the start
 At ff, -40 C with ibias 1.1 times and the driver 20 mV above, the largest step between codes reached 4.37 % in one of ten mismatch samples (trim bench with `--samples 10` on the work tree after 5e883fd), against 3.3 to 3.6 % in the others. In that sample every step at low codes was 20 to 30 % larger, as if the rings ran at less overdrive than the replica. Rerunning that sample's sweep with the mismatch of single groups of devices turned off (mm_ok=0 in a copy of its netlist) brought the step back to 3.40 % either with the hold pair and its reference copy matched, or with the reference PMOS and the trim PMOS matched. Their offsets together held X and Y a few millivolts from vref. The integral path's gain over the drain difference between int and refdrain is only about 19 (hold devices at 39 uA each and L 2 um at ss, 85 C, code 31), so X and Y also sit between -8 and +3 mV from vref over the corners and codes without mismatch.
 
 The hold pair and its copy are now L 4 um at the same W/L, 19 um2 a device, which halves their offset. A version that hung the pair's gates from mid through 200 kOhm (to keep their capacitance off the averager) put a notch in X's loop gain near 5 MHz and took Y's margin at ff, -40 C down to 57 deg. With the gates on mid, their 0.15 pF lowers the proportional path's gain above 30 MHz, and Y's worst margin rose to 68.6 deg (cmloop at the three corners on bdf8a17). cmloop prints each trim PMOS's current over its reference copy at codes 0 and 31, 0.33 to 2.26 over the corners, and rows hold it within 0.2 to 5.
+
+## The step with mismatch at high ibias, still open
+
+The longer hold pair did not mend that sample. `make ibias-tolerance` on commit c070c8c gave 4.37 % again in sample 10 at ff, -40 C with ibias 1.1 times and the driver 20 mV above (the step from code 0 to 1, 229.3 to 239.4 MHz). The other nine samples stayed within 3.25 to 3.6 %, every sample found a code, and the cutoff after trim lay within 244.9 to 249.9 MHz. The pairing at the slow end held in every sample (largest step 3.31 %).
+
+An operating point of that sample at code 0 (a probe deck beside the ac bench, `signoff sim` with ten samples) shows the cause. Y's integrator is at the end of its range: the trim PMOS carries 0.5 % of its reference copy's current, int sits 0.3 V above refdrain, and Y rests 9.3 mV below vref on the proportional path alone. X is within 2.5 mV of vref and Y within 2.1 mV in the other nine samples. The gm2 rings, whose gates are on Y, then run at less overdrive, and every step at low codes grows. In that sample something in Y's loop (its sense mirror, the loads against the load diode, the feedforward rings or the canceller) needs less current into vcpy than the trim PMOS can stop giving, and the hold pair's offset plays no part.
+
+Three attempts, each run on that sample and on the corners that bound the trim ratio:
+
+- Hold pair and reference copy at L 4 um (commit bdf8a17). No change, 4.37 %, as the integrator is out of range.
+- Y's nref from 5.5 to 6.5, 7 and 8, which moves the trim PMOS's working current up. Sample 10 comes back into range only at 8 (ratio 0.18, Y 3.2 mV below vref). The low gain of the integral path then turns the trim PMOS's distance from its copy into offset elsewhere: Y sits 12.9 mV above vref at ss, 85 C and code 31 and 5.5 mV above at ff, 85 C and code 0.
+- The integral path's reference PMOS pair at L 4 um (W 160 um), for more gain at int, with Y's nref at 7. Sample 10 stays at the end of the range (ratio 0.005, Y 4.9 mV below vref), and the offsets at the range corners fall by only about 2 mV (Y 3.5 mV above vref at ff, 85 C, code 0).
+
+An integrator whose gain makes its place in the range irrelevant (a cascoded reference mirror, or a trim device that can both source and sink) would reach both. That is a change to the integral path of both loops and to their margins, so the design stays as signed off here, and the miss stays in signoff/pending with its best figure, 4.37 %.
