@@ -14,7 +14,7 @@ The hold pair and its copy are now L 4 um at the same W/L, 19 um2 a device, whic
 
 ## The step with mismatch at high ibias, still open
 
-The longer hold pair did not mend that sample. `make ibias-tolerance` on commit c070c8c gave 4.37 % again in sample 10 at ff, -40 C with ibias 1.1 times and the driver 20 mV above (the step from code 0 to 1, 229.3 to 239.4 MHz). The other nine samples stayed within 3.25 to 3.6 %, every sample found a code, and the cutoff after trim lay within 244.9 to 249.9 MHz. The pairing at the slow end held in every sample (largest step 3.31 %).
+The longer hold pair did not mend that sample. `make ibias-tolerance` on commits c070c8c and e74c61f gave 4.37 % again in sample 10 at ff, -40 C with ibias 1.1 times and the driver 20 mV above (the step from code 0 to 1, 229.3 to 239.4 MHz). The other nine samples stayed within 3.25 to 3.62 %, every sample found a code, and the cutoff after trim lay within 244.9 to 249.9 MHz. The pairing at the slow end held in every sample (largest step 3.31 %).
 
 An operating point of that sample at code 0 (a probe deck beside the ac bench, `signoff sim` with ten samples) shows the cause. Y's integrator is at the end of its range: the trim PMOS carries 0.5 % of its reference copy's current, int sits 0.3 V above refdrain, and Y rests 9.3 mV below vref on the proportional path alone. X is within 2.5 mV of vref and Y within 2.1 mV in the other nine samples. The gm2 rings, whose gates are on Y, then run at less overdrive, and every step at low codes grows. In that sample something in Y's loop (its sense mirror, the loads against the load diode, the feedforward rings or the canceller) needs less current into vcpy than the trim PMOS can stop giving, and the hold pair's offset plays no part.
 
