@@ -40,14 +40,14 @@ def test_a_run_holds_only_with_a_code_a_cutoff_in_range_and_every_step_within_4_
 @pytest.mark.parametrize("order", [(3.2, 4.4), (4.4, 3.2)])
 def test_the_document_names_the_worst_step_in_either_order(tmp_path, order):
     results = {}
-    for name in ("high", "low"):
+    for name, *_ in tolerance_record.CASES:
         folder = tmp_path / name
         write_run(folder, "nominal", step=order[0])
         write_run(folder, "nominal_sample_1", step=order[1], fc=249.0)
         results[name] = tolerance_record.read_runs(folder)
     text = tolerance_record.document("abc1234", results, 1)
     assert "on commit abc1234" in text
-    assert text.count("1 of 2 runs hold. Largest step 4.40 %, cutoff after trim 246.50 to 249.00 MHz.") == 2
+    assert text.count("1 of 2 runs hold. Largest step 4.40 %, cutoff after trim 246.50 to 249.00 MHz.") == len(tolerance_record.CASES)
     assert "| 1 | yes | 3 | 249.00 MHz | " in text
 
 
