@@ -129,9 +129,9 @@ y-node: layout
 	$(PYTHON) benches/blocks/y_record.py --out doc/records/y-node.md
 
 # The trim at the two pairings of ibias and the driver's common mode that bind the trim range, and at the fast
-# cold end with each alone, over ten mismatch samples each, written to doc/records/ibias-tolerance.md whether
-# the trim holds or not, and a miss then stops the target (exit 2). It refuses a tree with changes. About
-# 25 CPU-minutes a pairing, the four at once.
+# cold end with each alone and with neither, over ten mismatch samples each, written to
+# doc/records/ibias-tolerance.md whether the trim holds or not, and a miss then stops the target (exit 2). It
+# refuses a tree with changes. About 25 CPU-minutes a pairing, the five at once.
 .PHONY: ibias-tolerance
 ibias-tolerance: layout
 	$(PYTHON) benches/tolerance_record.py --jobs 2

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The trim at the two pairings of ibias and the driver's common mode that bind the trim range, and at the
-fast cold end with each of the two alone, over the mismatch samples, written to doc/records/ibias-tolerance.md
+fast cold end with each of the two alone and with neither, over the mismatch samples, written to doc/records/ibias-tolerance.md
 whether the trim holds or not."""
 
 import argparse
@@ -15,9 +15,11 @@ sys.path.insert(0, str(ROOT / "model"))
 from records import RecordError, revision, still_at  # noqa: E402
 
 # name, corner, temperature, ibias scale, driver offset (V)
-# The last two split the high pairing, so that the record shows which tolerance holds alone with mismatch.
+# The next two split the high pairing, so that the record shows which tolerance holds alone with mismatch, and
+# the last runs the same corner with neither, the reference for both.
 CASES = (("high", "ff_hot", -40, 1.1, 0.02), ("low", "ss_cold", 85, 0.9, -0.02),
-         ("high_ibias", "ff_hot", -40, 1.1, 0.0), ("high_driver", "ff_hot", -40, 1.0, 0.02))
+         ("high_ibias", "ff_hot", -40, 1.1, 0.0), ("high_driver", "ff_hot", -40, 1.0, 0.02),
+         ("high_neither", "ff_hot", -40, 1.0, 0.0))
 FIGURES = ("found", "code", "fc_mhz", "max_step_pct", "fc_code0_mhz", "fc_code31_mhz")
 STEP_LIMIT = 4.0
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)\s*$")
@@ -79,7 +81,7 @@ def document(commit, results, samples):
     lines = ["# Trim at the ends of the ibias and driver tolerances over mismatch", "",
              f"Written by `make ibias-tolerance` (benches/tolerance_record.py) on commit {commit}: the trim bench "
              f"on the extracted core at the two pairings that bind the trim range, and at the fast cold end with "
-             f"ibias and the driver's offset each alone, the nominal draw and {samples} mismatch samples each. A sample holds when a code is found, the cutoff after trim lies within 237.5 "
+             f"ibias and the driver's offset each alone and with neither, the nominal draw and {samples} mismatch samples each. A sample holds when a code is found, the cutoff after trim lies within 237.5 "
              f"to 262.5 MHz and no step exceeds {STEP_LIMIT:g} %."]
     for name, corner, temp, scale, offset in CASES:
         runs = results[name]
