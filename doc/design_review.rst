@@ -280,9 +280,10 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        once it saves about 1.5 fF a side at X in the devices.
      - text
      - The core_split bench measures the split of X and Y (MIM, gates, junctions, overlap, wiring)
-       for the ring core and the fingered core. The ring's saving in the README, the datasheet and
-       the core's layout note is to be taken from that split, in the run that they name.
-     - core_split at tt, both cores, in the clean-commit run that the README names.
+       for the ring core and the fingered core. The README, the datasheet and the core's layout note
+       give that split and the ring's saving from it, 1.6 fF of junction a side at X (0.7 % of the
+       MIM).
+     - core_split at tt, both cores, on commit 7cce892, whose core is the one signed off.
    * - 7
      - A tester that answers near the boundary can disagree with itself, and the trim then ended in
        fail with code + 1 (above 250 MHz) on the pins. rst_n was released asynchronously, and the
@@ -293,8 +294,8 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        answer inputs are asynchronous to clk with a one-period max delay.
      - rtl cases flipped_*, missing_next*, garbled_code_again, reset_in_search; the flow with the
        constraints of the reset and the answer inputs; cosim with a 3.7 us transient, which leaves
-       room for one check asked again, in the clean-commit run that the README names (notes on the
-       repeated check and on the reset and clock).
+       room for one check asked again, in the CI run of RUNCOMMIT (notes on the repeated check and
+       on the reset and clock).
    * - 8
      - The model was compared with the transistors only at its fit code, and the unit counts went
        to a log, one of them with the wrong sign.
@@ -308,10 +309,11 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        changes.
      - text
      - typical draws the layout first. model/records.py refuses a tree with changes, and
-       ``make plots`` redraws the datasheet's plots from a named run, so the records and the plots
-       can only be made from a clean commit and its run.
+       ``make plots`` redraws the datasheet's plots from a named run. The three model records were
+       made on commit c070c8c and the plots from the CI run of RUNCOMMIT.
      - a fresh-clone ``make typical``; the unit tests of records.py and plots.py;
-       ``make model-records`` and ``make plots`` on the clean commit that the README names.
+       ``make model-records`` on commit c070c8c; ``make plots`` on the CI run that the README
+       names.
    * - 10
      - The unit order came from a greedy search, and the innermost gm3 unit faced the cross-coupled
        pair instead of a ring.
@@ -357,9 +359,12 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - Open. In that sample Y's integrator ends its range (its trim PMOS nearly off), and Y rests
        9.3 mV below vref. Three attempts (the hold pair at L 4 um, Y's nref up to 8, the reference
        mirror at L 4 um) either left the sample out of range or moved Y 5 to 13 mV off vref at other
-       corners. The miss stands in signoff/pending at 4.37 % (note on the integrator's range).
-     - ``make ibias-tolerance``, ten samples at each joint pairing (record of the trim at the ends of
-       the ibias and driver tolerances).
+       corners. The same sample steps 4.47 % at ff, -40 C with nominal ibias and the driver at vcm,
+       so the tolerances do not cause it. The miss stands in signoff/pending at 4.37 % (note on the
+       integrator's range).
+     - ``make ibias-tolerance`` on commit d08bdb3, ten samples at each joint pairing and at ff,
+       -40 C with each tolerance alone and with neither (record of the trim at the ends of the ibias
+       and driver tolerances).
    * - 3
      - X's sense mirror had 19.2 um fingers, where the PSP model carries too little current, so the
        signed-off loop margin was an artefact. Y's sense mirror, both cint devices and the multiplier's
@@ -391,7 +396,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        and three records and the core's layout note described older trees.
      - text
      - The controller's section follows the RTL and its constraints. Every figure of the README and
-       the datasheet, the three records and the core's layout note are to come from one clean commit
-       and its CI run.
+       the datasheet comes from the CI run of RUNCOMMIT. The records were made on clean commits of
+       the same circuit, each named in its record, and the core's layout note on commit 7cce892.
      - The run named in the README.
 

@@ -64,47 +64,72 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit 693e18b (2026-12-24; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
+Every figure below is from the clean-clone `.ci/run` of commit RUNCOMMIT (RUNDATE; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only, each ring drain counted once) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. The driving stage follows vcm through its own common-mode loop with the offset that a row names. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
 
 | Row | Limit | Worst, extracted | Where | Range over the run | Margin |
 |---|---|---|---|---|---|
-| Cutoff after trim, tt | 237.5 to 262.5 MHz | 246.7 MHz | tt | | 9.2 MHz |
-| Cutoff after trim | 237.5 to 262.5 MHz | 244.8 MHz | ff_hot, -40 C | 244.8 to 249.0 MHz | 7.3 MHz |
-| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 244.5 MHz | tt, sample 9 | 244.5 to 249.3 MHz | 7.0 MHz |
+| Cutoff after trim, tt | 237.5 to 262.5 MHz | 247.6 MHz | tt | | 10.1 MHz |
+| Cutoff after trim | 237.5 to 262.5 MHz | 246.4 MHz | ss_cold, -40 C | 246.4 to 249.7 MHz | 8.9 MHz |
+| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 245.7 MHz | tt, sample 9 | 245.7 to 249.9 MHz | 8.2 MHz |
 | Trim code found | found | found | every corner and sample | | |
-| Largest step between codes | 4 % | 3.24 % | ff_hot, -40 C | 2.96 to 3.24 % (mismatch up to 3.34 %) | 0.66 % |
-| Gain at 10 MHz | -1 to +1 dB | +0.42 dB | ss_cold, -40 C | -0.38 to +0.42 dB | 0.58 dB |
-| Gain at 10 MHz, mismatch | -1 to +1 dB | +0.65 dB | ss_cold, sample 6 | -0.51 to +0.65 dB | 0.35 dB |
-| Passband peaking | 1 dB | 0.44 dB | ff_hot, -40 C | 0.14 to 0.44 dB (mismatch up to 0.42 dB) | 0.56 dB |
-| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -57.4 dBc | ff_hot, -40 C | -69.0 to -57.4 dBc | 25.4 dB |
-| Output noise, 1 to 500 MHz | 450 uV | 360 uV | ff_hot, 85 C | 289 to 360 uV | 90 uV |
-| Power at typical | 5 mW | 3.46 mW | tt | | 1.54 mW |
-| Common-mode phase margin | 45 deg | 65.4 deg | ff_hot, -40 C, Y loop | 65.4 to 106.2 deg | 20.4 deg |
-| Common-mode settling | 1 us | 0.28 us | ss_cold, -40 C | 0.09 to 0.28 us | 0.72 us |
-| Trim in the loop: cutoff at the code reached | 237.5 to 262.5 MHz | 246.7 MHz | tt | 246.7 to 248.8 MHz (codes 7, 15, 4) | 9.2 MHz |
-| Trim in the loop: done without fail | done | done | every corner | trim 3.17 to 3.31 us | |
-| Model cutoff against the transistors | 3 % | 0.64 % | ss_cold | 0.10 to 0.64 % | 2.36 % |
-| Model trim code against the transistors | 1 step | 1 step | ss_cold (14 against 15) | 0 to 1 step | 0 |
+| Largest step between codes | 4 % | 3.45 % | tt, sample 9 | 3.16 to 3.45 % (corners), 3.18 to 3.45 % (mismatch) | 0.55 % |
+| Gain at 10 MHz | -1 to +1 dB | +0.36 dB | tt, -40 C | -0.20 to +0.36 dB | 0.64 dB |
+| Gain at 10 MHz, mismatch | -1 to +1 dB | +0.63 dB | ss_cold, sample 9 | -0.44 to +0.63 dB | 0.37 dB |
+| Passband peaking | 1 dB | 0.47 dB | ff_hot, -40 C | 0.16 to 0.47 dB (mismatch up to 0.44 dB) | 0.53 dB |
+| HD3, 10 MHz, 200 mVpp differential | -32 dBc | -53.3 dBc | ff_hot, -40 C | -64.5 to -53.3 dBc | 21.3 dB |
+| Output noise, 1 to 500 MHz | 450 uV | 369 uV | ff_hot, 85 C | 286 to 369 uV | 81 uV |
+| Power at typical | 5 mW | 3.48 mW | tt | | 1.52 mW |
+| Common-mode phase margin | 45 deg | 61.9 deg | ff_hot, -40 C, vcm servo with the slowest driving stage, code 31 | 61.9 to 129 deg (X 91.5 to 129, Y 68.6 to 83.7, servo 61.9 to 80.7) | 16.9 deg |
+| Common-mode settling | 1 us | 0.60 us | ss_cold, 85 C, code 0, supply ramp | 0.30 to 0.60 us | 0.40 us |
+| Trim in the loop: cutoff at the code reached | 237.5 to 262.5 MHz | 247.6 MHz | tt | 247.6 to 250.4 MHz (codes 8, 16, 5) | 10.1 MHz |
+| Trim in the loop: done without fail | done | done | every corner | trim 3.19 to 3.33 us | |
+| Model cutoff against the transistors | 3 % | 0.59 % | ff_hot | 0.39 to 0.59 % | 2.41 % |
+| Model trim code against the transistors | 1 step | 1 step | ss_cold | 0 to 1 step | 0 |
 | Controller bench: failures, unknown outputs after reset, scaled-gm code error | 0 each | 0 each | Icarus | | |
 | Controller bench: missing and garbled answers flagged | flagged | flagged | Icarus | | |
-| trim_sar routed: violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 14.51 ns, 0.124 ns | slow and fast | | |
-| High-pass corner (project row) | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz | 0.20 MHz |
+| trim_sar routed: violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 15.46 ns, 0.117 ns | slow and fast | | |
 
-Stretch rows: the cutoff after trim is within 3 % at every corner (244.8 MHz worst), and HD3 meets -38 dBc everywhere (-57.4 dBc worst). Every loop's least distance from -1 is 0.69 or more (Y loop at ff, -40 C).
+Stretch rows: the cutoff after trim is within 3 % at every corner (246.4 MHz worst), and HD3 meets -38 dBc everywhere (-53.3 dBc worst). Every loop's least distance from -1 is 0.66 or more (the servo with the slowest driving stage at ff_hot, -40 C), and 0.75 or more for X and Y.
+
+Project rows, from the same run:
+
+| Row | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| Trimmed cutoff against the driving stage's common mode (+-5 mV at the nominal code) | 0.12 %/mV | 0.0012 %/mV | ff_hot, -40 C | 0.0002 to 0.0012 %/mV |
+| Gain at 10 MHz, driving stage 20 mV below and above vcm | -0.75 to +0.75 dB | +0.39 dB | tt, -40 C, +20 mV | -0.21 to +0.39 dB |
+| Peaking, driving stage 20 mV below and above vcm | 1 dB | 0.47 dB | ff_hot, -40 C, -20 mV | 0.16 to 0.47 dB |
+| Trim found, driving stage 20 mV below and above vcm | found | found | every corner, both temperatures | |
+| vcm servo margin, slowest driving stage (10 MHz, no load) | 45 deg | 61.9 deg | ff_hot, -40 C, code 31 | 61.9 to 69.2 deg |
+| vcm servo margin, fastest driving stage (1 GHz, 1 pF) | 45 deg | 77.5 deg | ss_cold, -40 C, code 31 | 77.5 to 80.7 deg |
+| Trim PMOS current over its reference copy, X and Y, codes 0 and 31 | 0.2 to 5 | 0.32 | Y, ss_cold, 85 C, code 31 | 0.40 to 2.26 (X), 0.32 to 2.00 (Y) |
+| Joint, ibias 1.1 times and +20 mV, ff_hot, -40 C: found, cutoff, largest step, gain, peaking | found, 237.5 to 262.5 MHz, 4 %, -1 to +1 dB, 1 dB | found, 246.8 MHz, 3.43 %, +0.36 dB, 0.47 dB | code 2 | |
+| Joint, ibias 0.9 times and -20 mV, ss_cold, 85 C: found, cutoff, largest step, gain, peaking | found, 237.5 to 262.5 MHz, 4 %, -1 to +1 dB, 1 dB | found, 248.2 MHz, 3.24 %, -0.18 dB, 0.16 dB | code 22 | |
+| Output common mode, ibias 1.1 times at ss_cold and 0.9 times at ff_hot, 85 C | 0.2 V, 0.37 V | 0.217 V, 0.356 V | ss_cold, -40 C; ff_hot, 85 C | |
+| Follower sink and vbb headroom (vds - vdsat), ibias 1.1 times, ss_cold | 50 mV | 76.0 mV, 118.5 mV | 85 C | |
+| Gain at 10 MHz at the ibias ends | -1 to +1 dB | +0.32 dB | ss_cold, -40 C, 1.1 times | -0.23 to +0.32 dB |
+| HD3 at code 31 and at ibias 1.1 times, ss_cold, 85 C | -32 dBc | -60.9 dBc | 1.1 times | -61.7 dBc at code 31 |
+| X and Y loop margins at code 31, ss_cold, 85 C | 45 deg | 78.6 deg | Y | X 129 deg |
+| vbb's PTAT multiplier settled after the ramp | 1 us | 0.11 us | tt, 85 C | 0.02 to 0.11 us |
+| Output coupling high-pass corner | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz |
+| Model cutoff at codes 0 and 31, node terms from the trimmed code | 3 % | 1.91 % | ss_cold, code 0 | 1.11 to 1.91 % (code 0), 0.71 to 1.20 % (code 31) |
+| gm2 units seen from Y, gm3 units seen from X (model bench) | 2.91 to 3.09 | 2.994, 2.999 | ss_cold, ff_hot | |
+| Core rules: LU.b distance, wide-line space margins on Metal1 to TopMetal2, violations | 20 um, 0 um, 0 | 2.05 um, 0.4 um (5 um on TopMetal2), 0 | drawn core | |
+
+The trim with mismatch at the two joint pairings is a record outside CI (`make ibias-tolerance`, doc/records/ibias-tolerance.md on commit d08bdb3). At ss_cold, 85 C with 0.9 times and -20 mV every sample holds. At ff_hot, -40 C with 1.1 times and +20 mV every sample finds a code and trims to 244.9 to 249.9 MHz, but sample 10 has a step of 4.37 % from code 0 to 1, over the 4 % limit. The same sample steps 4.37 % there with ibias alone, 4.47 % with the driver alone and 4.47 % with neither, so the miss is that sample's at the fast cold end, not the tolerances'. It stands in signoff/pending (see the note on the integrator's range).
 
 The trim codes, the untrimmed spread and the drift with the 27 C code frozen, from the same run:
 
 | Corner | Code | fc at code 12 | fc at codes 0 and 31 | Drift with the 27 C code |
 |---|---|---|---|---|
-| tt, 27 C | 7 | 271.9 MHz | 205.2 / 345.8 MHz | |
-| tt, -40 C | 8 | 267.0 MHz | 199.5 / 345.1 MHz | -2.2 % |
-| tt, 85 C | 9 | 262.6 MHz | 200.5 / 328.3 MHz | -3.0 % |
-| ss_cold, -40 C | 15 | 236.7 MHz | 178.3 / 301.7 MHz | -1.6 % |
-| ss_cold, 85 C | 17 | 232.7 MHz | 180.0 / 276.8 MHz | -3.8 % |
-| ff_hot, -40 C | 3 | 299.7 MHz | 223.6 / 388.4 MHz | -2.0 % |
-| ff_hot, 85 C | 4 | 291.5 MHz | 223.1 / 366.2 MHz | -2.9 % |
+| tt, 27 C | 8 | 268.1 MHz | 199.3 / 343.8 MHz | |
+| tt, -40 C | 9 | 264.1 MHz | 194.5 / 344.0 MHz | -1.8 % |
+| tt, 85 C | 10 | 258.6 MHz | 194.5 / 326.3 MHz | -3.2 % |
+| ss_cold, -40 C | 15 | 234.0 MHz | 173.9 / 300.5 MHz | -1.1 % |
+| ss_cold, 85 C | 18 | 228.9 MHz | 174.4 / 275.6 MHz | -4.0 % |
+| ff_hot, -40 C | 4 | 297.0 MHz | 218.3 / 388.1 MHz | -1.7 % |
+| ff_hot, 85 C | 5 | 288.1 MHz | 217.1 / 365.2 MHz | -2.9 % |
 
-The range is centred on the extracted core: code 31 at ss, 85 C reaches 276.8 MHz, 10.7 % above 250 MHz, and code 0 at ff, -40 C reaches 223.6 MHz, 10.6 % below it. The nominal code at tt, 27 C is 7.
+Code 31 at ss, 85 C reaches 275.6 MHz, 10.2 % above 250 MHz, and code 0 at ff, -40 C reaches 218.3 MHz, 12.7 % below it. At the joint pairings the ends come to 267.3 MHz (ss, 85 C, 0.9 times, -20 mV) and 231.2 MHz (ff, -40 C, 1.1 times, +20 mV). The nominal code at tt, 27 C is 8.
 
 ## Drawn core
 
@@ -113,6 +138,19 @@ The range is centred on the extracted core: code 31 at ss, 85 C reaches 276.8 MH
 lpf_core is 89.65 by 47.9 um (the GDS from `make layout` on commit 7cce892), drawn by one Magic Tcl script (layout/lpf_core.tcl) from the ring cell (layout/ring.tcl) and the kit's device generators. It holds 30 ring NMOS, 104 ring PMOS loads, 36 dummy rings, a cross-coupled pair of two 0.38/0.3 um gate fingers in series a side, and MIMs of 12.15 um at X and 10.65 um at Y. DRC and LVS are checked in signoff/lpf_core.toml, and the core is clean in the kit's DRC deck and matches its schematic (`signoff run signoff/lpf_core.toml --only drc,lvs,pex` on commit 7cce892). The units of each transconductor are interleaved along a row with mirror-symmetric halves, and the capacitors of each pair stand side by side.
 
 Extraction, with each ring drain counted once, adds 32.7 fF at X and 18.6 fF at Y per side to the schematic's core at tt, and the MIMs are centred on the extracted netlist. A plain fingered version of the same core, with the kit's two-finger devices in place of the rings, carries 5.9 fF more at X and 1.8 fF more at Y. At X 4.4 fF of that is wiring, since the fingered drain metal faces vcpx and vdd, and 1.5 fF is the devices, almost all of it drain junction. These figures come from `signoff sim signoff/lpf_core.toml core_cap --corner tt --samples 0` and `core_split` on commit 7cce892, the larger side. The document Core layout has the floorplan, the node capacitances and the comparison, and the note Node capacitance budget the budget of each node.
+
+Each node per side at tt (`signoff sim signoff/lpf_core.toml core_split --corner tt --samples 0`, with `-D style=_fingered` for the fingered core, commit 7cce892, the larger side):
+
+| Part | X, ring core | X, fingered core | Y, ring core | Y, fingered core |
+|---|---|---|---|---|
+| Integrating MIM | 223.4 fF | 223.4 fF | 171.8 fF | 171.8 fF |
+| Gates | 16.9 fF | 16.6 fF | 8.5 fF | 8.4 fF |
+| Overlap | 35.5 fF | 35.7 fF | 13.8 fF | 13.9 fF |
+| Drain junctions | 11.6 fF | 13.2 fF | 3.6 fF | 4.1 fF |
+| Wiring | 36.6 fF | 41.0 fF | 20.3 fF | 21.8 fF |
+| Whole node | 324.0 fF | 329.9 fF | 218.1 fF | 219.9 fF |
+
+The ring's device saving is small in this kit. Gates must be rectangles (Gat.f), so the drawn ring is a cross whose drain per um of W is close to that of a two-finger device with a shared drain, and a ring's junction on X is about 0.23 fF against 2.1 fF of gate and channel. The node is loaded by gates, overlap and wiring, which follow W, L and the routing, and no drain shape can take more than the junction share, 3.6 % of X. The ring saves 1.6 fF of junction a side at X (0.7 % of the MIM). The 4.4 fF of wiring that the fingered core adds comes from its drain metal, not from the device.
 
 ## Tools
 
@@ -134,9 +172,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make model-hd3` | HD3 against amplitude (model/hd3.toml), the model's cubic term fitted to the transistors at each corner, into doc/records/model-hd3.md |
 | `make plots RUN=FOLDER` | redraws the datasheet's plots in doc/plots from the named run's folder (needs matplotlib) |
 | `make y-node` | Y's net conductance and the gain at codes 0, trimmed and 31 at every corner, into doc/records/y-node.md |
-| `make ibias-tolerance` | the trim at the two pairings of ibias and the driver's offset that bind the trim range, ten mismatch samples each, into doc/records/ibias-tolerance.md |
+| `make ibias-tolerance` | the trim at the two pairings of ibias and the driver's offset that bind the trim range, and at the fast cold end with each alone and with neither, ten mismatch samples each, into doc/records/ibias-tolerance.md |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 693e18b with an empty HOME it took 27.5 minutes (1650 s) on 8 cores, and gave the figures above: signoff/filter.toml 26.3 minutes (its spec check 1399 s with the model, controller, trim-in-the-loop and flow benches among the others, its three planted faults 178 s), signoff/lpf_core.toml about 15 s, and the unit tests (49 s), layouts, rule check and the d_cosim build about 1 minute together with the Python packages. A later clean-clone run, of commit a59e10d (the bench helpers shared, no figure changed), exited 0 in 23.4 minutes (1402 s; the filter's spec check 1196 s, its faults 140 s) with the same worst figure on every row. The run of commit bea9188, before the benches were made faster, took 40.2 minutes; the benches' code pins are now set with `alter` and two step limits were relaxed where the figures do not move (see Notes on the measurements).
+`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit RUNCOMMIT with an empty HOME and no other jobs on the machine, it took RUNWALL on 8 cores and CPUTOTAL core-minutes of CPU time (user and system, from `time bash .ci/run`), within the 130 that CI allows itself. CPUSPLIT The figures above come from that run. The three largest benches by CPU time, summed over their runs (each process's CPU time read from /proc while the run went on): BIGTHREE. The cosim bench's time-out is three times its CPU time and every other bench's run takes less than a third of the default 30 minutes (note on CI past its CPU budget).
 
 ## Benches
 
@@ -157,7 +195,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | rules (signoff/filter.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
 | model (benches/model.py) | fc_error_pct and code_difference: the model, with its parameters from this run's block simulations, against the transistors at the same corner (below); fc_error_code0_pct and fc_error_code31_pct at the ends of the range; gm2_units and gm3_units, the unit counts measured in the filter |
 | rtl (benches/rtl.py) | failures, reset_unknown_outputs, scaled_gm_code_error, missing_flagged, garbled_flagged from tb/trim_sar_tb.sv around the model, no corners |
-| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached. A corner takes about 11.5 minutes in CI beside the other benches (the CI run of 693e18b) and 7.5 to 8 minutes alone (`signoff sim` of each corner) |
+| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached. A corner takes 490 to 530 CPU-seconds (`signoff sim` of each corner on commit 7cce892 with the present deck), so the bench's time-out is 27 minutes, three times that |
 | flow (benches/flow.py) | route_violations, setup_slack_ns and hold_slack_ns, worst of the slow and fast corners with a 5 % derate, from the stock flow's reports, no corners |
 
 ## The model and its bench
@@ -180,7 +218,8 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
 - The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
-- The startup bench's transient runs with a 250 ps step limit and the hd3 bench's with 100 ps. At tt, with both temperature ends, the settling times matched those with 100 ps to four digits and HD3 matched that with 50 ps within 0.01 dB, each from its own `signoff sim` run.
+- The startup bench's transient runs with a 500 ps step limit to 0.95 us, the hd3 bench's with 250 ps and the cosim bench's with 150 ps. Against the previous limits (250 ps, 100 ps and 100 ps) the settling times matched to four digits at ss_cold, 85 C, HD3 within 0.01 dB at ss_cold, 85 C, code 31 and at ff_hot, -40 C, and the cosim reached the same code at every corner with each margin about 0.03 dB lower, each from its own `signoff sim` run (note on CI past its CPU budget).
+- HD3 still rises slowly after the hd3 bench's window (600 ns to 1 us): a window at 1.2 to 1.6 us read -60.5 dBc against -61.7 dBc at ss_cold, 85 C, code 31, and 0.35 dB lower than the window at ff_hot, -40 C, the worst corner. The figures lie 20 dB inside the limit.
 - Our own rule rows of the core (LU.b and the wide-line spaces) stand in signoff/filter.toml, a configuration of kind models, because a configuration of kind analog takes no figure from a command bench that reads no netlist. The rules bench runs layout/rules.py on the drawn core's GDS once, with no corners. `make layout-rules` runs the same script outside CI.
 
 ## Departures from the plan

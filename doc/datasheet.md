@@ -8,7 +8,7 @@ Each figure below is marked with its source:
 - **model**: the real-number model (model/lpf_model.sv), with parameters from block simulations of the same run;
 - **logic**: the trim controller in Icarus or through the OpenROAD flow.
 
-Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit 693e18b (2026-12-24, 27.5 minutes on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
+Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit RUNCOMMIT (RUNDATE, RUNWALL on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
 
 ## Pins
 
@@ -41,14 +41,14 @@ The servo's loop runs through the driving stage's common-mode loop. It is judged
 | Output load per side | | 0.5 | | pF |
 | Code pins, source resistance | | 1 | | kOhm |
 
-The ibias tolerance and the driving stage's offset hold together. The rows judge the two at once where they bind the trim range (0.9 times ibias with the driving stage 20 mV below vcm at ss_cold, 85 C, and 1.1 times with 20 mV above at ff_hot, -40 C), and ibias alone where it binds the follower's sinks, vbb and the output common mode.
+The ibias tolerance and the driving stage's offset hold together at every corner. With mismatch at ff_hot, -40 C, one sample of ten steps more than 4 % between codes with or without them, and every sample still trims within 242.5 to 250.0 MHz (see Results). The rows judge the two at once where they bind the trim range (0.9 times ibias with the driving stage 20 mV below vcm at ss_cold, 85 C, and 1.1 times with 20 mV above at ff_hot, -40 C), and ibias alone where it binds the follower's sinks, vbb and the output common mode.
 
 | Characteristic | Value |
 |---|---|
-| Inputs' common mode, after the servo | vref, which lies at 0.43 to 0.72 V over the crossings and codes (the replica's voltage in the crossings record of commit bd85753, made before the pin was split from it) |
+| Inputs' common mode, after the servo | vref, which lies at 0.44 to 0.71 V over the crossings and codes (tune_dac's bench with the servo sensing its own pin, crossings record, commit a68c42d) |
 | Trimmed cutoff against the driving stage's common mode | at most 0.12 %/mV (row fc_driver_sensitivity), figure under Results |
 | Output common mode | held to at least 0.2 V and at most 0.37 V at the ends of the ibias tolerance that bind it (rows out_cm_ibias_high and out_cm_ibias_low), figures under Results |
-| ibias pin voltage at 20 uA | 0.55 to 0.79 V over the crossings (crossings record, commit bd85753) |
+| ibias pin voltage at 20 uA | 0.55 to 0.79 V over the crossings (crossings record, commit a68c42d) |
 
 ## Trim
 
@@ -83,9 +83,9 @@ Timing of the trim:
 | Comparisons per trim ending done | 7, up to 9 when a check is asked again | logic |
 | Answer time-out | 4000 clocks, 80 us at 50 MHz | logic |
 | Handshake overhead per answer | about 8 clocks (160 ns) | cosim |
-| Trim on transistors, from start to done | 3.17 us (tt, ss_cold), 3.31 us (ff_hot) | extracted, cosim |
+| Trim on transistors, from start to done | 3.33 us (tt, ss_cold), 3.19 us (ff_hot) | extracted, cosim |
 
-In the cosim bench the tester waits 40 to 300 ns after each code change, longer for larger steps, because the common-mode loops take about 0.3 us to bring the units to a new current, and then correlates over one 100 ns window. A system tester needs the same care. A code next to the boundary is only about 0.06 dB from it. A wavering answer to a check costs one comparison more, and the trim ends in fail when the tester gives the same wrong answer twice.
+In the cosim bench the tester waits 40 to 300 ns after each code change, longer for larger steps, because the common-mode loops take about 0.3 us to bring the units to a new current, and then correlates over one 100 ns window. A system tester needs the same care. In the run the answers next to the boundary lay 0.05 to 0.20 dB from it (the final code and code + 1 at each corner, read at a 150 ps step). A wavering answer to a check costs one comparison more, and the trim ends in fail when the tester gives the same wrong answer twice.
 
 ## Results
 
@@ -93,43 +93,63 @@ Each row holds at every corner (tt at 1.2 V and 27 C, ss_cold at 1.08 V, ff_hot 
 
 | Parameter | Conditions | Limit | Worst | Where | Range over the run | Source |
 |---|---|---|---|---|---|---|
-| Cutoff after trim | tt, 27 C | 237.5 to 262.5 MHz | 246.7 MHz | tt | | extracted |
-| Cutoff after trim | every corner, -40 and 85 C | 237.5 to 262.5 MHz | 244.8 MHz | ff_hot, -40 C | 244.8 to 249.0 MHz | extracted |
-| Cutoff after trim, mismatch | tt, 10 samples | 237.5 to 262.5 MHz | 244.5 MHz | tt, sample 9 | 244.5 to 249.3 MHz | extracted |
+| Cutoff after trim | tt, 27 C | 237.5 to 262.5 MHz | 247.6 MHz | tt | | extracted |
+| Cutoff after trim | every corner, -40 and 85 C | 237.5 to 262.5 MHz | 246.4 MHz | ss_cold, -40 C | 246.4 to 249.7 MHz | extracted |
+| Cutoff after trim, mismatch | tt, 10 samples | 237.5 to 262.5 MHz | 245.7 MHz | tt, sample 9 | 245.7 to 249.9 MHz | extracted |
 | Trim code found | every corner | found | found | | | extracted |
-| Largest cutoff step between codes | every corner, -40 and 85 C | 4 % | 3.24 % | ff_hot, -40 C | 2.96 to 3.24 % (mismatch up to 3.34 %) | extracted |
-| Gain at 10 MHz | every corner, -40 and 85 C | -1 to +1 dB | +0.42 dB | ss_cold, -40 C | -0.38 to +0.42 dB | extracted |
-| Gain at 10 MHz, mismatch | 10 samples at each corner | -1 to +1 dB | +0.65 dB | ss_cold, sample 6 | -0.51 to +0.65 dB | extracted |
-| Passband peaking | every corner, -40 and 85 C | 1 dB | 0.44 dB | ff_hot, -40 C | 0.14 to 0.44 dB (mismatch up to 0.42 dB) | extracted |
-| HD3 | 10 MHz, 200 mVpp differential | -32 dBc | -57.4 dBc | ff_hot, -40 C | -69.0 to -57.4 dBc | extracted |
-| Output noise | 1 to 500 MHz, differential | 450 uV | 360 uV | ff_hot, 85 C | 289 to 360 uV | extracted |
-| Power | tt | 5 mW | 3.46 mW | tt | | extracted |
-| Common-mode phase margin | X and Y loops, codes 0 and 31 | 45 deg | 65.4 deg | ff_hot, -40 C, Y loop | 65.4 to 106.2 deg | extracted |
-| Common-mode settling to 10 mV | supply ramp and latched start, codes 0 and 31 | 1 us | 0.28 us | ss_cold, -40 C | 0.09 to 0.28 us | extracted |
+| Largest cutoff step between codes | every corner, -40 and 85 C | 4 % | 3.45 % | tt, sample 9 | 3.16 to 3.45 % (mismatch 3.18 to 3.45 %) | extracted |
+| Gain at 10 MHz | every corner, -40 and 85 C | -1 to +1 dB | +0.36 dB | tt, -40 C | -0.20 to +0.36 dB | extracted |
+| Gain at 10 MHz, mismatch | 10 samples at each corner | -1 to +1 dB | +0.63 dB | ss_cold, sample 9 | -0.44 to +0.63 dB | extracted |
+| Passband peaking | every corner, -40 and 85 C | 1 dB | 0.47 dB | ff_hot, -40 C | 0.16 to 0.47 dB (mismatch up to 0.44 dB) | extracted |
+| HD3 | 10 MHz, 200 mVpp differential | -32 dBc | -53.3 dBc | ff_hot, -40 C | -64.5 to -53.3 dBc | extracted |
+| Output noise | 1 to 500 MHz, differential | 450 uV | 369 uV | ff_hot, 85 C | 286 to 369 uV | extracted |
+| Power | tt | 5 mW | 3.48 mW | tt | | extracted |
+| Common-mode phase margin | X, Y and servo loops, codes 0 and 31 | 45 deg | 61.9 deg | ff_hot, -40 C, servo, slowest driving stage | X 91.5 to 129, Y 68.6 to 83.7, servo 61.9 to 80.7 deg | extracted |
+| Common-mode settling to 10 mV | supply ramp and latched start, codes 0 and 31, driving stage 20 mV off | 1 us | 0.60 us | ss_cold, 85 C | 0.30 to 0.60 us | extracted |
 | Output coupling high-pass corner | every corner, -40 and 85 C | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz | extracted |
-| Cutoff after trim by trim_sar in the loop | each corner at its own temperature | 237.5 to 262.5 MHz | 246.7 MHz | tt | 246.7 to 248.8 MHz | extracted, cosim |
-| Trim in the loop ends done without fail | each corner | done | done | | codes 7, 15, 4 | extracted, cosim |
-| Model cutoff against the transistors | at the transistors' code, each corner | 3 % | 0.64 % | ss_cold | 0.10 to 0.64 % | model |
-| Model trim code against the transistors | each corner | 1 step | 1 step | ss_cold | 0 to 1 step (codes 14 against 15) | model |
+| Cutoff after trim by trim_sar in the loop | each corner at its own temperature | 237.5 to 262.5 MHz | 247.6 MHz | tt | 247.6 to 250.4 MHz | extracted, cosim |
+| Trim in the loop ends done without fail | each corner | done | done | | codes 8, 16, 5 | extracted, cosim |
+| Model cutoff against the transistors | at the transistors' code, each corner | 3 % | 0.59 % | ff_hot | 0.39 to 0.59 % | model |
+| Model cutoff at codes 0 and 31 | node terms from the trimmed code | 3 % | 1.91 % | ss_cold, code 0 | 0.71 to 1.91 % | model |
+| Model trim code against the transistors | each corner | 1 step | 1 step | ss_cold | 0 to 1 step | model |
 | Controller bench failures | Icarus, on the model | 0 | 0 | | | logic |
 | Outputs unknown after reset | every output | 0 | 0 | | | logic |
 | Code error with gm scaled by known factors | 0.85, 1.15, 0.6 and 1.6 | 0 steps | 0 | | | logic |
 | Missing and garbled answers flagged | time-out; both, neither, unknown | flagged | flagged | | | logic |
 | Routing violations | stock OpenROAD flow | 0 | 0 | | | logic, flow |
-| Setup slack | 50 MHz, slow and fast, 5 % derate | 0 ns | 14.51 ns | | | logic, flow |
-| Hold slack | slow and fast, 5 % derate | 0 ns | 0.124 ns | | | logic, flow |
+| Setup slack | 50 MHz, slow and fast, 5 % derate | 0 ns | 15.46 ns | | | logic, flow |
+| Hold slack | slow and fast, 5 % derate | 0 ns | 0.117 ns | | | logic, flow |
 
-Beside the limits, the same run gives: the cutoff after trim within 3 % at every corner (244.8 MHz worst), HD3 within -38 dBc everywhere (-57.4 dBc worst), and every common-mode loop at least 0.69 from -1 over the whole sweep (Y loop, ff_hot, -40 C). Untrimmed, at code 12, the cutoff spreads from 232.7 MHz (ss_cold, 85 C) to 299.7 MHz (ff_hot, -40 C), and the code set at 27 C moves the cutoff by -1.6 to -3.8 % at the temperature ends, which is why the trim runs at power-up in the system's own temperature.
+The driving stage and the bias current, from the same run:
+
+| Parameter | Conditions | Limit | Worst | Where | Range over the run | Source |
+|---|---|---|---|---|---|---|
+| Trimmed cutoff against the driving stage's common mode | trimmed at the nominal driver, then +-5 mV at that code, every corner, -40 and 85 C | 0.12 %/mV | 0.0012 %/mV | ff_hot, -40 C | 0.0002 to 0.0012 %/mV | extracted |
+| Gain at 10 MHz | driving stage 20 mV below and above vcm, each trimmed there | -0.75 to +0.75 dB | +0.39 dB | tt, -40 C, +20 mV | -0.21 to +0.39 dB | extracted |
+| Passband peaking | driving stage 20 mV below and above vcm | 1 dB | 0.47 dB | ff_hot, -40 C, -20 mV | 0.16 to 0.47 dB | extracted |
+| Servo phase margin | slowest driving stage (10 MHz, no load on vcm) | 45 deg | 61.9 deg | ff_hot, -40 C, code 31 | 61.9 to 69.2 deg | extracted |
+| Servo phase margin | fastest driving stage (1 GHz, 1 pF on vcm) | 45 deg | 77.5 deg | ss_cold, -40 C, code 31 | 77.5 to 80.7 deg | extracted |
+| Inputs' common mode against vref after the servo | every ac run, driving stage at vcm | | | | -1.4 to +4.4 mV | extracted |
+| Cutoff after trim, largest step, gain, peaking | ibias 1.1 times, driving stage +20 mV, ff_hot, -40 C | as above | 246.8 MHz, 3.43 %, +0.36 dB, 0.47 dB | code 2 | | extracted |
+| Cutoff after trim, largest step, gain, peaking | ibias 0.9 times, driving stage -20 mV, ss_cold, 85 C | as above | 248.2 MHz, 3.24 %, -0.18 dB, 0.16 dB | code 22 | | extracted |
+| Output common mode | ibias 1.1 times at ss_cold, 0.9 times at ff_hot | 0.2 to 0.37 V | 0.217 V, 0.356 V | ss_cold, -40 C; ff_hot, 85 C | | extracted |
+| Follower sink and vbb headroom | ibias 1.1 times, ss_cold, 85 C | 50 mV | 76.0 mV, 118.5 mV | | | extracted |
+| Gain at 10 MHz | ibias 0.9 and 1.1 times | -1 to +1 dB | +0.32 dB | ss_cold, -40 C, 1.1 times | -0.23 to +0.32 dB | extracted |
+| HD3 | ibias 1.1 times, and code 31, ss_cold, 85 C | -32 dBc | -60.9 dBc | 1.1 times | -61.7 dBc at code 31 | extracted |
+
+With mismatch, the two joint pairings are a record outside CI (`make ibias-tolerance`, doc/records/ibias-tolerance.md, commit d08bdb3). At ss_cold, 85 C with 0.9 times and -20 mV every sample holds (largest step 3.31 %). At ff_hot, -40 C with 1.1 times and +20 mV every sample finds a code and trims to 244.9 to 249.9 MHz, but one sample of ten steps 4.37 % from code 0 to 1, over the 4 % limit, because Y's integrator reaches the end of its range there. The same sample steps 4.37 % at ff_hot, -40 C with ibias 1.1 times alone, 4.47 % with +20 mV alone and 4.47 % with neither, while the other nine stay within 3.7 %. So +-10 % of ibias and +-20 mV of driving-stage offset hold together at every corner without mismatch, and with mismatch they change nothing that fails: the one sample that steps over 4 % at the fast, cold end does so at nominal ibias and offset too, and every sample trims to 242.5 to 250.0 MHz there in every case. That miss is an open item (signoff/pending).
+
+Beside the limits, the same run gives: the cutoff after trim within 3 % at every corner (246.4 MHz worst), HD3 within -38 dBc everywhere (-53.3 dBc worst), and every common-mode loop at least 0.66 from -1 over the whole sweep (the servo with the slowest driving stage, ff_hot, -40 C). Untrimmed, at code 12, the cutoff spreads from 228.9 MHz (ss_cold, 85 C) to 297.0 MHz (ff_hot, -40 C), and the code set at 27 C moves the cutoff by -1.1 to -4.0 % at the temperature ends, which is why the trim runs at power-up in the system's own temperature.
 
 Trim codes found by the transistor benches in the same run:
 
 | Corner | 27 C | -40 C | 85 C | fc at codes 0 and 31, -40 C | fc at codes 0 and 31, 85 C |
 |---|---|---|---|---|---|
-| tt | 7 | 8 | 9 | 199.5 / 345.1 MHz | 200.5 / 328.3 MHz |
-| ss_cold | 14 | 15 | 17 | 178.3 / 301.7 MHz | 180.0 / 276.8 MHz |
-| ff_hot | 3 | 3 | 4 | 223.6 / 388.4 MHz | 223.1 / 366.2 MHz |
+| tt | 8 | 9 | 10 | 194.5 / 344.0 MHz | 194.5 / 326.3 MHz |
+| ss_cold | 15 | 15 | 18 | 173.9 / 300.5 MHz | 174.4 / 275.6 MHz |
+| ff_hot | 3 | 4 | 5 | 218.3 / 388.1 MHz | 217.1 / 365.2 MHz |
 
-Records of the model outside CI, each named with its commit: the trimmed cutoff over the corner and temperature grid (doc/records/model-grid.md, commit db4a21d: model within 0.64 % of the transistors, codes equal except 14 against 15 at ss_cold, -40 C), the calibration over 300 gm draws (doc/records/model-calibration.md, commit 67ea270 with uncommitted changes: every draw trimmed, 243.9 to 250.0 MHz), and HD3 against amplitude (doc/records/model-hd3.md, below).
+Records outside CI, each named with its commit (the circuit is the same in each): the model's trimmed cutoff over the corner and temperature grid (doc/records/model-grid.md, commit c070c8c: within 0.39 to 0.59 % of the transistors at the code found and 0.71 to 2.75 % at codes 0 and 31, the codes equal except 16 against 15 at ss_cold, -40 C), the calibration over 300 gm draws (doc/records/model-calibration.md, commit c070c8c: every draw trimmed, 243.7 to 250.0 MHz), HD3 against amplitude (doc/records/model-hd3.md, commit c070c8c, under Curves), Y's net conductance and the gain at codes 0, trimmed and 31 (doc/records/y-node.md, commit e74c61f: 22.0 to 92.5 uS, gain -0.52 to +0.37 dB), the trim with mismatch at the joint pairings and at the fast cold end with each tolerance alone and with neither (doc/records/ibias-tolerance.md, commit d08bdb3, above), and the block benches at the crossings of the ranges (doc/crossings.md, commit a68c42d).
 
 ## Curves
 
@@ -141,7 +161,7 @@ Cutoff against code at both temperature ends of every corner (extracted, trim be
 
 ![fc against code](plots/fc_code.png)
 
-HD3 at 10 MHz against the differential input amplitude after trim (extracted transistors at 100, 200 and 400 mVpp as points, the model with its cubic term fitted at 100 and 400 mVpp as lines; doc/records/model-hd3.md, `make model-hd3` on commit db4a21d, whose tree held the uncommitted grid record). One cubic term leaves the model within 2.5 dB of the transistors at the fit amplitudes (ff_hot, 400 mVpp, worst) and within 1.5 dB at 200 mVpp, which the fit does not use. The model's curve below about 100 mVpp is its floor, the start's tail in the measuring window (-77 to -81 dBc with k3 = 0):
+HD3 at 10 MHz against the differential input amplitude after trim (extracted transistors at 100, 200 and 400 mVpp as points, the model with its cubic term fitted at 100 and 400 mVpp as lines; doc/records/model-hd3.md, `make model-hd3` on commit c070c8c). One cubic term leaves the model within 0.83 dB of the transistors at the fit amplitudes (tt worst) and within 1.62 dB at 200 mVpp, which the fit does not use (ss_cold worst). The model's curve below about 100 mVpp is its floor, the start's tail in the measuring window (-77 to -81 dBc with k3 = 0):
 
 ![HD3 against amplitude](plots/hd3.png)
 
@@ -152,6 +172,19 @@ Output noise density, differential, at the trimmed code (extracted, noise bench,
 Drawn core, 89.65 by 47.9 um (layout/lpf_core.tcl, commit 7cce892):
 
 ![lpf_core](lpf_core.png)
+
+Each integrating node per side at tt (core_split on commit 7cce892, the larger side):
+
+| Part | X, ring core | X, fingered core | Y, ring core | Y, fingered core |
+|---|---|---|---|---|
+| Integrating MIM | 223.4 fF | 223.4 fF | 171.8 fF | 171.8 fF |
+| Gates | 16.9 fF | 16.6 fF | 8.5 fF | 8.4 fF |
+| Overlap | 35.5 fF | 35.7 fF | 13.8 fF | 13.9 fF |
+| Drain junctions | 11.6 fF | 13.2 fF | 3.6 fF | 4.1 fF |
+| Wiring | 36.6 fF | 41.0 fF | 20.3 fF | 21.8 fF |
+| Whole node | 324.0 fF | 329.9 fF | 218.1 fF | 219.9 fF |
+
+The kit allows only rectangular gates, so the ring is a cross whose drain per um of W is close to a shared two-finger drain's. Against the same core drawn with the kit's two-finger devices, the ring saves 1.6 fF of junction a side at X, 0.7 % of the MIM, and the node is loaded by gates, overlap and wiring.
 
 ## What was not run
 

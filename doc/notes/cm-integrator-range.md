@@ -24,4 +24,6 @@ Three attempts, each run on that sample and on the corners that bound the trim r
 - Y's nref from 5.5 to 6.5, 7 and 8, which moves the trim PMOS's working current up. Sample 10 comes back into range only at 8 (ratio 0.18, Y 3.2 mV below vref). The low gain of the integral path then turns the trim PMOS's distance from its copy into offset elsewhere: Y sits 12.9 mV above vref at ss, 85 C and code 31 and 5.5 mV above at ff, 85 C and code 0.
 - The integral path's reference PMOS pair at L 4 um (W 160 um), for more gain at int, with Y's nref at 7. Sample 10 stays at the end of the range (ratio 0.005, Y 4.9 mV below vref), and the offsets at the range corners fall by only about 2 mV (Y 3.5 mV above vref at ff, 85 C, code 0).
 
+`make ibias-tolerance` on commit d08bdb3 also ran the fast cold end with each tolerance alone and with neither. Sample 10 misses in every case: 4.37 % with ibias 1.1 times alone, 4.47 % with the driver 20 mV above alone, and 4.47 % at nominal ibias with the driver at vcm, where the other nine samples stay within 3.32 to 3.69 %. So the miss belongs to that sample's mismatch at ff, -40 C, where the trim runs at low codes, and neither tolerance causes it. The specification's step row with mismatch runs at tt, where the ten samples stay within 3.18 to 3.45 %.
+
 An integrator whose gain makes its place in the range irrelevant (a cascoded reference mirror, or a trim device that can both source and sink) would reach both. That is a change to the integral path of both loops and to their margins, so the design stays as signed off here, and the miss stays in signoff/pending with its best figure, 4.37 %.
