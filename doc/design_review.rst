@@ -294,7 +294,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        answer inputs are asynchronous to clk with a one-period max delay.
      - rtl cases flipped_*, missing_next*, garbled_code_again, reset_in_search; the flow with the
        constraints of the reset and the answer inputs; cosim with a 3.7 us transient, which leaves
-       room for one check asked again, in the CI run of RUNCOMMIT (notes on the repeated check and
+       room for one check asked again, in the CI run of b7ea6a1 (notes on the repeated check and
        on the reset and clock).
    * - 8
      - The model was compared with the transistors only at its fit code, and the unit counts went
@@ -310,7 +310,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
      - text
      - typical draws the layout first. model/records.py refuses a tree with changes, and
        ``make plots`` redraws the datasheet's plots from a named run. The three model records were
-       made on commit c070c8c and the plots from the CI run of RUNCOMMIT.
+       made on commit c070c8c and the plots from the CI run of b7ea6a1.
      - a fresh-clone ``make typical``; the unit tests of records.py and plots.py;
        ``make model-records`` on commit c070c8c; ``make plots`` on the CI run that the README
        names.
@@ -396,7 +396,7 @@ severity, what was done, and the test or run that covers it. Rows marked open st
        and three records and the core's layout note described older trees.
      - text
      - The controller's section follows the RTL and its constraints. Every figure of the README and
-       the datasheet comes from the CI run of RUNCOMMIT. The records were made on clean commits of
+       the datasheet comes from the CI run of b7ea6a1. The records were made on clean commits of
        the same circuit, each named in its record, and the core's layout note on commit 7cce892.
      - The run named in the README.
 

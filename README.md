@@ -64,7 +64,7 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit RUNCOMMIT (RUNDATE; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only, each ring drain counted once) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. The driving stage follows vcm through its own common-mode loop with the offset that a row names. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
+Every figure below is from the clean-clone `.ci/run` of commit b7ea6a1 (2026-12-25; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only, each ring drain counted once) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. The driving stage follows vcm through its own common-mode loop with the offset that a row names. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
 
 | Row | Limit | Worst, extracted | Where | Range over the run | Margin |
 |---|---|---|---|---|---|
@@ -174,7 +174,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make y-node` | Y's net conductance and the gain at codes 0, trimmed and 31 at every corner, into doc/records/y-node.md |
 | `make ibias-tolerance` | the trim at the two pairings of ibias and the driver's offset that bind the trim range, and at the fast cold end with each alone and with neither, ten mismatch samples each, into doc/records/ibias-tolerance.md |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit RUNCOMMIT with an empty HOME and no other jobs on the machine, it took RUNWALL on 8 cores and CPUTOTAL core-minutes of CPU time (user and system, from `time bash .ci/run`), within the 130 that CI allows itself. CPUSPLIT The figures above come from that run. The three largest benches by CPU time, summed over their runs (each process's CPU time read from /proc while the run went on): BIGTHREE. The cosim bench's time-out is three times its CPU time and every other bench's run takes less than a third of the default 30 minutes (note on CI past its CPU budget).
+`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit b7ea6a1 with an empty HOME and no other jobs on the machine, it took 19 min 45 s on 8 cores and 115.6 core-minutes of CPU time (user and system, from `time bash .ci/run`), within the 130 that CI allows itself. signoff/filter.toml took about 112.3 of them, signoff/lpf_core.toml about 0.4, and the unit tests, the layout and the Python setup about 1.1; the other 1.8 went to processes too short for the poll below to see. The figures above come from that run. The three largest benches by CPU time, summed over their runs (each process's CPU time read from /proc every half second while the run went on): the trim bench 23.2 core-minutes over its 19 runs, cosim 21.9 over its three corners (7.1 to 7.4 a corner), and startup 12.9 over its six runs. The cosim bench's time-out is three times its CPU time and every other bench's run takes less than a third of the default 30 minutes (note on CI past its CPU budget).
 
 ## Benches
 

@@ -8,7 +8,7 @@ Each figure below is marked with its source:
 - **model**: the real-number model (model/lpf_model.sv), with parameters from block simulations of the same run;
 - **logic**: the trim controller in Icarus or through the OpenROAD flow.
 
-Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit RUNCOMMIT (RUNDATE, RUNWALL on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
+Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit b7ea6a1 (2026-12-25, 19 min 45 s on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
 
 ## Pins
 

@@ -16,3 +16,5 @@ The fixes change step limits and stop times only. No row, corner, temperature or
 - startup runs no tone, so its step is set by the loops and not by a limit of 250 ps. At 500 ps and a stop at 0.95 us in place of 1.2 us, the settling times at ss_cold, 85 C, the slowest corner (0.60 us), matched those of the old deck to four digits, and the run took 140 CPU-seconds against 256 for 250 ps at the same stop. The stop keeps 0.35 us after the slowest settling.
 - hd3 at a 250 ps step limit (130 points a period of the third harmonic) gave HD3 within 0.01 dB of 100 ps at ss_cold, 85 C, code 31 (-61.70 against -61.71 dBc) and at ff_hot, -40 C (-53.30 dBc both), in about half the CPU time. Its window was not moved earlier. A window from 300 to 700 ns, with the tone started at the coupling's phase lead, read -69.2 dBc at ss_cold, 85 C, code 31, and a window from 1.2 to 1.6 us read -60.7 dBc (-60.5 dBc with the tone started at phase 0, as in the bench, against -61.7 dBc in the bench's window). HD3 keeps rising there for more than a microsecond, so the bench's window from 600 ns to 1 us reads it about 1.2 dB low at that condition. At ff_hot, -40 C, where HD3 is highest, the late window read -53.66 dBc against -53.31, so the row's worst figure is not flattered.
 - cosim keeps its transient of 3.7 us, which leaves room for one check asked again, and its settling waits, which were set from measured settling at ff_hot. Its step limit went from 100 to 150 ps, which reads each margin about 0.03 dB lower and takes 490 to 530 CPU-seconds a corner in place of 700. The codes reached stayed 8, 16 and 5 at tt, ss_cold and ff_hot, against 8, 15 and 5 from the AC search, so within one step as before. It can't be brought under a third of 15 minutes without a shorter window or less settling, so its time-out is three times its CPU time, 27 minutes.
+
+With these limits, the clean-clone `.ci/run` of commit b7ea6a1 on an otherwise idle machine took 115.6 core-minutes in all, about 112.3 of them in signoff/filter.toml. Summed over their runs (each process's CPU time read from /proc every half second): trim 23.2, cosim 21.9 (7.1 to 7.4 a corner, against its 27-minute time-out), startup 12.9 and hd3 11.2 core-minutes.
