@@ -131,7 +131,7 @@ y-node: layout
 # The trim at the two pairings of ibias and the driver's common mode that bind the trim range, and at the fast
 # cold end with each alone and with neither, over ten mismatch samples each, written to
 # doc/records/ibias-tolerance.md whether the trim holds or not, and a miss then stops the target (exit 2). It
-# refuses a tree with changes. About 25 CPU-minutes a pairing, the five at once.
+# refuses a tree with changes. The five run at once, two ngspice runs each: 14 minutes on 8 cores on d08bdb3.
 .PHONY: ibias-tolerance
 ibias-tolerance: layout
 	$(PYTHON) benches/tolerance_record.py --jobs 2

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The trim at the two pairings of ibias and the driver's common mode that bind the trim range, and at the
-fast cold end with each of the two alone and with neither, over the mismatch samples, written to doc/records/ibias-tolerance.md
-whether the trim holds or not."""
+fast cold end with each of the two alone and with neither, over the mismatch samples, written to
+doc/records/ibias-tolerance.md whether the trim holds or not."""
 
 import argparse
 import concurrent.futures
@@ -80,9 +80,10 @@ def table(runs):
 def document(commit, results, samples):
     lines = ["# Trim at the ends of the ibias and driver tolerances over mismatch", "",
              f"Written by `make ibias-tolerance` (benches/tolerance_record.py) on commit {commit}: the trim bench "
-             f"on the extracted core at the two pairings that bind the trim range, and at the fast cold end with "
-             f"ibias and the driver's offset each alone and with neither, the nominal draw and {samples} mismatch samples each. A sample holds when a code is found, the cutoff after trim lies within 237.5 "
-             f"to 262.5 MHz and no step exceeds {STEP_LIMIT:g} %."]
+             "on the extracted core at the two pairings that bind the trim range, and at the fast cold end with "
+             f"ibias and the driver's offset each alone and with neither, the nominal draw and {samples} mismatch "
+             "samples each. A sample holds when a code is found, the cutoff after trim lies within 237.5 to "
+             f"262.5 MHz and no step exceeds {STEP_LIMIT:g} %."]
     for name, corner, temp, scale, offset in CASES:
         runs = results[name]
         held = sum(holds(figures) for figures in runs.values())

@@ -47,7 +47,8 @@ def test_the_document_names_the_worst_step_in_either_order(tmp_path, order):
         results[name] = tolerance_record.read_runs(folder)
     text = tolerance_record.document("abc1234", results, 1)
     assert "on commit abc1234" in text
-    assert text.count("1 of 2 runs hold. Largest step 4.40 %, cutoff after trim 246.50 to 249.00 MHz.") == len(tolerance_record.CASES)
+    held = "1 of 2 runs hold. Largest step 4.40 %, cutoff after trim 246.50 to 249.00 MHz."
+    assert text.count(held) == len(tolerance_record.CASES)
     assert "| 1 | yes | 3 | 249.00 MHz | " in text
 
 

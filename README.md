@@ -214,7 +214,7 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 
 - Both common-mode loops are negative feedback at low frequency, and cmloop prints a sign of +1 for each. The loop through Y's vcp also contains the positive common-mode loop X to Y to X, which the feedforward rings open. The margin is the distance of T from -1 at the crossover, folded into one turn, and the least distance of T from -1 over the whole sweep is printed beside it.
 - cmloop prints no separate vcp pole. The loops' phase does not follow a simple pole pattern, so the margin, the crossover and the least distance stand for it.
-- rppd resistors make noise in .noise. In a .noise run of one 118.5 kOhm rppd alone at tt, done by hand, it gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias and the averagers' resistors.
+- rppd resistors make noise in .noise. A .noise run of one 118.5 kOhm rppd alone at tt, a deck outside the benches on the kit's model only, gave 44.3 nV/rtHz against 4kTR = 44.3 nV/rtHz, so the noise row counts the buffer's bias and the averagers' resistors.
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
 - The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
