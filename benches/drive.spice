@@ -16,8 +16,10 @@ rsrcp sigp inp 200
 rsrcn sign inn 200
 
 * PTAT reference, 20 uA at 27 C times ibias_scale, from a source with 10 MOhm output resistance
+* Its current rises from zero with the supply, as from a bias generator on the same vdd, so that a start
+* never finds the DAC already biased at t = 0.
 .param ibias_scale=1
-bref 0 ibias i=ibias_scale*20u*(temper+273.15)/300.15
+bref 0 ibias i=ibias_scale*20u*(temper+273.15)/300.15*max(v(vdd), 0)/{vdd}
 rref ibias 0 10meg
 cref ibias 0 0.2p
 

@@ -32,41 +32,46 @@ rerror error 0 1meg
 .control
 foreach code 0 31
   foreach start 0 1
-    * Every start has the driving stage 20 mV above the pin, which the servo must take up.
-    alterparam cm_offset=0.02
-    alterparam code=$code
-    alterparam latched=$start
-    reset
-    * No tone runs here, so a 500 ps step limit gives the settling times of a 250 ps limit to four digits
-    * (ss_cold, 85 C). The stop leaves 0.35 us after the slowest settling, 0.60 us at ss_cold, 85 C.
-    tran 500p 0.95u
+    foreach load 0.5p 1p
+      * Every start has the driving stage 20 mV above the pin, which the servo must take up. The pin is
+      * loaded with 0.5 pF and with 1 pF, the most that it allows.
+      alterparam cm_offset=0.02
+      alterparam drive_cm_load=$load
+      alterparam code=$code
+      alterparam latched=$start
+      reset
+      * No tone runs here, so a 1 ns step limit gives the settling times of a 500 ps limit to three digits
+      * (ss_cold, 85 C, code 31, 1 pF). A start that settles later than about 0.85 us after its clock starts
+      * reads as failed.
+      tran 1n 0.95u
 
-    * The clock starts when vdd reaches 90 %, or at the release.
-    meas tran vfinal find v(vdd) at=0.95u
-    let v90 = 0.9 * vfinal
-    meas tran t90 when v(vdd)=$&v90 rise=1
-    let tstart = t90
-    if $start gt 0
-      let tstart = 51n
+      * The clock starts when vdd reaches 90 %, or at the release.
+      meas tran vfinal find v(vdd) at=0.95u
+      let v90 = 0.9 * vfinal
+      meas tran t90 when v(vdd)=$&v90 rise=1
+      let tstart = t90
+      if $start gt 0
+        let tstart = 51n
+      end
+      * vbb's current comes from a self-biased multiplier in tune_dac, whose start is timed on the ramp by its
+      * PMOS gate. vbb itself follows more slowly, as it charges the buffer's coupling capacitors.
+      if $start eq 0
+        meas tran ptat_final find v(xdut.xdac.ptat_p) at=0.95u
+        let ptat_error = abs(v(xdut.xdac.ptat_p) - ptat_final)
+        meas tran ptat_last when ptat_error=10m cross=last
+        let ptat_settle_us = (ptat_last - tstart) / 1u
+        print ptat_settle_us
+      end
+      meas tran errend find v(error) at=0.95u
+      meas tran tlast when v(error)=10m cross=last
+      if errend lt 10m
+        let settle_us = (tlast - tstart) / 1u
+        print settle_us
+      else
+        echo "settle_us = failed (a common mode ends more than 10 mV from vref)"
+      end
+      destroy
     end
-    * vbb's current comes from a self-biased multiplier in tune_dac, whose start is timed on the ramp by its
-    * PMOS gate. vbb itself follows more slowly, as it charges the buffer's coupling capacitors.
-    if $start eq 0
-      meas tran ptat_final find v(xdut.xdac.ptat_p) at=0.95u
-      let ptat_error = abs(v(xdut.xdac.ptat_p) - ptat_final)
-      meas tran ptat_last when ptat_error=10m cross=last
-      let ptat_settle_us = (ptat_last - tstart) / 1u
-      print ptat_settle_us
-    end
-    meas tran errend find v(error) at=0.95u
-    meas tran tlast when v(error)=10m cross=last
-    if errend lt 10m
-      let settle_us = (tlast - tstart) / 1u
-      print settle_us
-    else
-      echo "settle_us = failed (a common mode ends more than 10 mV from vref)"
-    end
-    destroy
   end
 end
 .endc
