@@ -21,15 +21,16 @@ xsource out gate vdd vdd sg13_lv_pmos w=64u l=2u ng=8 ad=10.88p as=13.6p pd=66.7
 .subckt vcm_servo inp inn vref vcm bias vdd vss
 xsensep inp mean vss rppd w=0.5u l=38u b=0     ; 20 kOhm, with the pair's gate a pole near 20 MHz
 xsensen inn mean vss rppd w=0.5u l=38u b=0
-* Cascodes with their gates on the pin hold both pair drains at the same voltage, one gate-source drop
-* below the pin, wherever the mirror diode sits. Without them the pair's unequal drain voltages gave up to
-* 12 mV of offset (ff, 85 C, code 0).
+* Cascodes with their gates on vref hold both pair drains at the same voltage, one gate-source drop below
+* vref, wherever the mirror diode sits. Without them the pair's unequal drain voltages gave up to 12 mV of
+* offset (ff, 85 C, code 0). With the gates on vref and not on the pin, the tail keeps its headroom while
+* the pin is still low after a start.
 xpairin drain_in mean stack_in vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u   ; two in series a side, L 20 um for a higher gate-source drop
 xpairin_low stack_in mean tail vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xpairref drain_pair vref stack_ref vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xpairref_low stack_ref vref tail vss sg13_lv_nmos w=5u l=10u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xcascin vcm vcm drain_in vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u    ; W/L 80 times the pair's, about 0.15 V less gate-source drop
-xcascref drain_ref vcm drain_pair vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+xcascin vcm vref drain_in vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u    ; W/L 80 times the pair's, about 0.15 V less gate-source drop
+xcascref drain_ref vref drain_pair vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 xmirror_diode drain_ref drain_ref vdd vdd sg13_lv_pmos w=10u l=4u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u   ; W/L 2.5 leaves the pair's drain above its tail at 1.08 V, ss, 85 C
 xmirror_out vcm drain_ref vdd vdd sg13_lv_pmos w=10u l=4u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
 xtail1 tail bias vdd vss tune_dac_cell
@@ -168,6 +169,23 @@ xbit4_16 dac bias code4 vss tune_dac_cell
 * With four, the input rings ran at an overdrive where their gm no longer rose with the code at
 * ss, 85 C, and the trim range there shrank to 1.4.
 xmirror mirror mirror vdd tune_dac_pmos
+
+* mirror start-up
+* The mirror gate holds 19 PMOS units (2400 um2 of gate) and rises with the supply before the DAC has
+* current, and the DAC alone would take over 1 us to pull it down. A small copy of the mirror is compared
+* with one DAC cell, and kick pulls the gate down while the copy carries less. The copy is 1.33 cells at
+* code 0, so kick lets go at three quarters of the final current and rests at vss at every code.
+xkick_copy kick_sense mirror vdd vdd sg13_lv_pmos w=5u l=2u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 5/64 of a unit
+xkick_reference kick_sense bias vdd vss tune_dac_cell
+xkick_inv_p kick kick_sense vdd vdd sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkick_inv_n kick kick_sense vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkick_pull mirror kick vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* vcm precharge
+* While kick is high the pin is held at vref, so the servo starts near its final value and need not slew
+* the pin up on its tail alone.
+xprecharge_n vcm kick vref vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xprecharge_p vcm kick_sense vref vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * replica, the internal reference vref
 * Four ring units at four times the unit current, because the replica's threshold sets the current
