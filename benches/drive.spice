@@ -16,10 +16,13 @@ rsrcp sigp inp 200
 rsrcn sign inn 200
 
 * PTAT reference, 20 uA at 27 C times ibias_scale, from a source with 10 MOhm output resistance
-* Its current rises from zero with the supply, as from a bias generator on the same vdd, so that a start
-* never finds the DAC already biased at t = 0.
+* With bias_follows_supply=1 its current rises from zero with the supply, as from a bias generator on the
+* same vdd, so that a start never finds the DAC already biased at t = 0. Benches at a fixed supply leave it
+* at 0, where the source does not depend on vdd, because the dependence costs Newton iterations while the
+* operating point steps its sources.
 .param ibias_scale=1
-bref 0 ibias i=ibias_scale*20u*(temper+273.15)/300.15*max(v(vdd), 0)/{vdd}
+.param bias_follows_supply=0
+bref 0 ibias i=ibias_scale*20u*(temper+273.15)/300.15*min(1, max(v(vdd), 0)/{vdd} + {1 - bias_follows_supply})
 rref ibias 0 10meg
 cref ibias 0 0.2p
 

@@ -35,6 +35,7 @@ foreach code 0 31
     foreach load 0.5p 1p
       * Every start has the driving stage 20 mV above the pin, which the servo must take up. The pin is
       * loaded with 0.5 pF and with 1 pF, the most that it allows.
+      alterparam bias_follows_supply=1
       alterparam cm_offset=0.02
       alterparam drive_cm_load=$load
       alterparam code=$code
