@@ -173,11 +173,11 @@ xmirror mirror mirror vdd tune_dac_pmos
 * mirror start-up
 * The mirror gate holds 19 PMOS units (2400 um2 of gate) and rises with the supply before the DAC has
 * current, and the DAC alone would take over 1 us to pull it down. kick pulls it down while a copy of the
-* mirror carries less than a reference that follows the code's upper bits, 0.64 to 0.78 of the copy's
-* final current. At rest the copy wins and kick sits below 0.1 V, while a copy of the reference holds the
-* pull-down's source 0.2 to 0.4 V up, so the pull-down leaks under 1 nA at ff, 85 C. kick is a plain
-* current comparison with no gain stage after it, because an inverter in that loop raised the Newton
-* iterations of every operating point by up to 80 %.
+* mirror carries less than four DAC cells, three quarters of the copy's final current at code 0. The copy
+* carries more at every code, so a code step never sets kick. At rest kick sits below 0.1 V, while a copy
+* of the reference holds the pull-down's source 0.2 to 0.4 V up, so the pull-down leaks under 1 nA at ff,
+* 85 C. kick is a plain current comparison with no gain stage after it, because an inverter in that loop
+* raised the Newton iterations of every operating point by up to 80 %.
 xkick_copy kick_sense mirror vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u ; 5/16 of a unit
 xkick_sense_diode kick_sense kick_sense vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u ; weak inversion, so kick rests low
 xkick_sink kick kick_sense vss vss sg13_lv_nmos w=10u l=2u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
@@ -185,13 +185,6 @@ xkick_base1 kick_ref bias vdd vss tune_dac_cell
 xkick_base2 kick_ref bias vdd vss tune_dac_cell
 xkick_base3 kick_ref bias vdd vss tune_dac_cell
 xkick_base4 kick_ref bias vdd vss tune_dac_cell
-xkick_bit4_1 kick_ref bias code4 vss tune_dac_cell
-xkick_bit4_2 kick_ref bias code4 vss tune_dac_cell
-xkick_bit4_3 kick_ref bias code4 vss tune_dac_cell
-xkick_bit4_4 kick_ref bias code4 vss tune_dac_cell
-xkick_bit3_1 kick_ref bias code3 vss tune_dac_cell
-xkick_bit3_2 kick_ref bias code3 vss tune_dac_cell
-xkick_bit2_1 kick_ref bias code2 vss tune_dac_cell
 xkick_ref_diode kick_ref kick_ref vdd vdd sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xkick_source kick kick_ref vdd vdd sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xkick_pull mirror kick pull_tail vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u

@@ -11,9 +11,10 @@ We ran probe decks built from the startup bench's netlist, with the waveforms sa
 
 ## Fix
 
-- A start-up for the mirror. A PMOS copy of the mirror at 5/16 of a unit feeds an NMOS mirror that pulls kick down, and a reference of DAC cells biased like the others, 4 always on and 4, 2 and 1 switched by code4, code3 and code2, pulls it up through a PMOS mirror. While the copy carries less than the reference, kick is high and an NMOS pull-down draws the mirror gate down. The reference follows the code's upper bits, so kick lets go at 0.64 to 0.78 of the copy's final current at every code. At rest kick sits at 0.06 to 0.08 V (operating points at five corners and codes 0, 16 and 31), and a diode in the pull-down's source, fed by a third copy of the reference, holds the source 0.2 to 0.4 V up. The pull-down then leaks 0.4 nA at ff_hot, 85 C, code 5, against 11.1 uA in the mirror. The start-up draws 11 uA from the supply at tt, 27 C, code 8. Both sides scale with ibias, so the comparison also holds while ibias itself is still rising.
+- A start-up for the mirror. A PMOS copy of the mirror at 5/16 of a unit feeds an NMOS mirror that pulls kick down, and four DAC cells biased like the others pull it up through a PMOS mirror. While the copy carries less than the cells, kick is high and an NMOS pull-down draws the mirror gate down. kick lets go at three quarters of the copy's final current at code 0 and at a quarter at code 31, and since the copy carries more than the cells at every code, a code step never sets it. At rest kick sits at 0.01 to 0.07 V (operating points at five corners and codes 0, 16 and 31), and a diode in the pull-down's source, fed by a third copy of the cells' current, holds the source 0.2 to 0.4 V up. The pull-down then leaks 0.3 nA at ff_hot, 85 C, code 5, against 11.1 uA in the mirror. The start-up draws 8.6 uA from the supply at tt, 27 C, code 8.
 - While kick is high, an NMOS switch holds the pin at vref, so the servo starts near its final value. An inverter for a PMOS half made source stepping fail in the model bench's deck with X and Y held, so the switch has no PMOS half.
 - The servo's cascodes have their gates on vref. Both pair drains still sit at the same voltage, and the servo's offset at five corners and codes 0, 16 and 31 is within 0.5 mV of the figures taken with the gates on the pin on an earlier tree (note on the offset of the vcm servo).
+- The model bench's deck with X and Y held tries gmin stepping before source stepping again. With four reference cells its operating points failed source stepping at ss_cold and then the transient fallback too, while gmin stepping found them, and at ff_hot the reverse. Which method fails moved with small changes to the start-up (five cells failed at ff_hot instead), so the deck keeps both.
 - The fixture's bias source follows the supply only in the startup bench (bias_follows_supply). Elsewhere the supply is fixed and the dependence only cost Newton iterations while an operating point stepped its sources.
 
 ## Attempts
@@ -22,9 +23,10 @@ Each was run in probe decks on the tree after commit 73d7e31, with the ramp star
 
 - A pull-down on the mirror gate released by an NMOS with its gate on vref against a weak pull-up, with the cascodes still on the pin. The start at ss_cold, -40 C, code 0 (the one case run) took 1.12 us, the servo now the slow step.
 - The same with the cascodes on vref, over all 48 starts of the bench at the three corners: 0.94 us at worst (ss_cold, 85 C, code 0). There the NMOS let go with vref near 0.27 V, before the mirror conducted, and the pull-down came back on in a second pulse.
-- A copy of the mirror against one DAC cell, whose node drove the pull-down through an inverter, with a transmission gate holding the pin at vref: 1.11 us with the cascodes on the pin, 0.90 us with the precharge added, and 0.72 us over all 48 starts with the cascodes on vref as well (commit b5d7057). Its clean-clone CI passed but took 154 core-minutes against 116 before. The inverter in the pull-down's loop raised the Newton iterations of every operating point by 78 % against the signed-off circuit in a sweep of eight codes at tt, 85 C, and every bench that searches a code paid for it. The design below needs 14 % more iterations than the signed-off circuit in the same sweep, and the servo's cascodes on vref alone, with no start-up, 9 %.
+- A copy of the mirror against one DAC cell, whose node drove the pull-down through an inverter, with a transmission gate holding the pin at vref: 1.11 us with the cascodes on the pin, 0.90 us with the precharge added, and 0.72 us over all 48 starts with the cascodes on vref as well (commit b5d7057). Its clean-clone CI passed but took 154 core-minutes against 116 before. The inverter in the pull-down's loop raised the Newton iterations of every operating point by 78 % against the signed-off circuit in a sweep of eight codes at tt, 85 C, and every bench that searches a code paid for it. The design below needs 13 % more iterations than the signed-off circuit in the same sweep, and the servo's cascodes on vref alone, with no start-up, 9 %.
 - The same comparison without the inverter, kick taken from an NMOS mirror of the copy against a PMOS mirror of one cell: kick rested at 0.12 V at ff_hot, 85 C, and the pull-down's leakage moved vref by 3 mV. A diode in the pull-down's source removed the leakage but weakened the pull, and with one reference cell kick let go at a quarter of the final current at code 31 (0.74 us).
 - With the reference that follows the code and a wider NMOS mirror, which rests in weak inversion, the worst of all 48 starts was 0.73 us with an NMOS switch for the precharge and 0.66 us with a transmission gate driven through an inverter. The inverter made the model bench's operating point with X and Y held fail its source stepping and fall back to a transient, so the switch is an NMOS alone.
-- With the diode in the pull-down's source unbiased, the pull-down leaked 46 nA at ff_hot, 85 C, code 5, 0.4 % of the mirror's current. In the model bench at ff_hot the transistors then trimmed to code 4 and not 5, one step from the model. A copy of the reference now biases the diode, which is the design.
+- With the diode in the pull-down's source unbiased, the pull-down leaked 46 nA at ff_hot, 85 C, code 5, 0.4 % of the mirror's current. In the model bench at ff_hot the transistors then trimmed to code 4 and not 5, one step from the model.
+- With the diode biased and a reference that followed the code's upper bits (4 cells, and 4, 2 and 1 more switched by code4, code3 and code2), kick let go at 0.64 to 0.78 of the final current at every code, and the worst start was 0.73 us (commit e978fef). But a code step could then set kick during a trim: from code 0 to 16 the cells go from 4 to 8 while the copy still carries 5.3 until the mirror follows. With four fixed cells a code step never sets it, and the worst start is 0.76 us, which is the design.
 
-The bench's 48 starts then settle in 0.73 us or less (probe decks, all three corners), the latest at ss_cold, 85 C, code 31, ramp start, 1 pF. The servo's margins moved by at most 2.5 deg (cmloop at the three corners), and the model's parameters at tt by at most 0.4 % (gx_extra, the small conductance at X besides the units).
+The bench's 48 starts then settle in 0.76 us or less (probe decks, all three corners), the latest at ss_cold, 85 C, code 31, ramp start, 1 pF. The servo's margins moved by at most 2.5 deg (cmloop at the three corners), and the model's parameters at tt by at most 0.4 % (gx_extra, the small conductance at X besides the units).
