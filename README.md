@@ -43,7 +43,7 @@ Numbers in brackets are ring units. Each unit is one gm_cell: a ring NMOS a side
 | gm_cell | spice/gm_cell.spice | pseudo-differential unit, inverting on each side |
 | lpf_core | spice/lpf_core.spice | gm1, gm2, gq and gm3, the feedforward rings into vcpy, a cross-coupled pair on Y (each side two of the ring's gate fingers in series), and the four integrating capacitors |
 | cmfb | spice/cmfb.spice | current-mode common-mode feedback for one node: an rppd and MIM averager, a proportional path, an integral path referred to the reference pins (vref in lpf_top), and a pull-down for a latched start |
-| tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC on a base of 17 units, the four-ring replica that sets vref, irefx and irefy at three times the DAC current, the vcm servo, vbb from its own beta multiplier, and the buffer bias |
+| tune_dac | spice/tune_dac.spice | 5-bit binary-weighted DAC on a base of 17 units, the four-ring replica that sets vref, irefx and irefy at three times the DAC current, the vcm servo, a start-up that pulls the PMOS mirror's gate down and holds vcm at vref until the mirror conducts, vbb from its own beta multiplier, and the buffer bias |
 | buffer | spice/buffer.spice | AC-coupled NMOS source followers into the ADC |
 | lpf_top | spice/lpf_top.spice | the macro, with estimated wire loads between blocks |
 | trim_sar | rtl/trim_sar.sv | the power-up trim controller, successive approximation with a four-phase handshake |
@@ -58,7 +58,7 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 | inp, inn | input | differential input, DC-coupled. The driving stage sets its common mode from vcm through its own common-mode loop, within +-20 mV of vcm, and the servo moves vcm until this common mode equals vref |
 | outp, outn | output | follower outputs into the ADC, 0.5 pF per side. Output common mode held to at least 0.2 V and at most 0.37 V at the ends of the ibias tolerance that bind it (rows out_cm_ibias_high and out_cm_ibias_low) |
 | vcm | output | the driving stage's common-mode reference, driven by the vcm servo. It differs from vref by the driving stage's offset. A gate-only load of 0 to 1 pF is assumed |
-| ibias | input | 20 uA +-10 % into the pin at 27 C, proportional to absolute temperature; the pin sits at 0.55 to 0.79 V at 20 uA (doc/crossings.md) |
+| ibias | input | 20 uA +-10 % into the pin at 27 C, proportional to absolute temperature, and it may rise from zero together with the supply; the pin sits at 0.55 to 0.79 V at 20 uA (doc/crossings.md) |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -178,7 +178,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spice`, which drives the macro as it will be used: the input through 200 Ohm a side from a driving stage whose output common mode follows the vcm pin through a common-mode loop of one pole (drive_cm_bw, 100 MHz unless a bench sets it), with an offset (cm_offset) and a load on the pin (drive_cm_load, 0.5 pF); the PTAT reference from a source with 10 MOhm output resistance, scaled by ibias_scale; the code pins through 1 kOhm at the supply's level; and 0.5 pF a side at the outputs. Benches that need the trimmed code run their own search (`benches/search.spice`). It follows the controller's rule: five bits from 10000, then the final code must compare below 250 MHz and code + 1 above.
+Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spice`, which drives the macro as it will be used: the input through 200 Ohm a side from a driving stage whose output common mode follows the vcm pin through a common-mode loop of one pole (drive_cm_bw, 100 MHz unless a bench sets it), with an offset (cm_offset) and a load on the pin (drive_cm_load, 0.5 pF); the PTAT reference from a source with 10 MOhm output resistance, scaled by ibias_scale, whose current rises from zero with the supply as from a bias generator on the same vdd; the code pins through 1 kOhm at the supply's level; and 0.5 pF a side at the outputs. Benches that need the trimmed code run their own search (`benches/search.spice`). It follows the controller's rule: five bits from 10000, then the final code must compare below 250 MHz and code + 1 above.
 
 | Bench | Prints |
 |---|---|
@@ -188,7 +188,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | noise | noise_uv, differential output noise from 1 to 500 MHz from .noise |
 | power | power_mw from a transient |
 | cmloop | at codes 0 and 31, for each CMFB loop and for the vcm servo's loop with the slowest driving stage (10 MHz, pin unloaded) and the fastest (1 GHz, 1 pF on the pin): pm_deg, the low-frequency sign, the crossover and the least distance of T from -1, by Tian's double injection at the opened vcp net or between the pin and the driving stage's reference input (post script benches/loopgain.py). Also x_trim_ratio and y_trim_ratio, each integral path's trim PMOS current over its reference copy |
-| startup | settle_us, the last time X's, Y's or the inputs' common mode lies more than 10 mV from vref, after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31, the driving stage 20 mV above the pin; ptat_settle_us for vbb's multiplier |
+| startup | settle_us, the last time X's, Y's or the inputs' common mode lies more than 10 mV from vref, after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31, 0.5 pF and 1 pF on the vcm pin, the driving stage 20 mV above the pin; ptat_settle_us for vbb's multiplier |
 | drive_cm | fc_sensitivity_pct_per_mv, the trimmed cutoff with the driving stage moved 5 mV each way at the code found; gain at 10 MHz, peaking and trim found with the driving stage 20 mV below and above the pin, each trimmed at its offset |
 | core_cap (signoff/lpf_core.toml) | cx_ff and cy_ff, each side's capacitance at X and Y of the core alone, biased as in the filter |
 | core_split (signoff/lpf_core.toml) | each node's capacitance split into MIM, gates, junctions, overlap and wiring, for the ring core and the fingered core; no row reads it |
@@ -218,7 +218,7 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
 - The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
-- The startup bench's transient runs with a 500 ps step limit to 0.95 us, the hd3 bench's with 250 ps and the cosim bench's with 150 ps. Against the previous limits (250 ps, 100 ps and 100 ps) the settling times matched to four digits at ss_cold, 85 C, HD3 within 0.01 dB at ss_cold, 85 C, code 31 and at ff_hot, -40 C, and the cosim reached the same code at every corner with each margin about 0.03 dB lower, each from its own `signoff sim` run (note on CI past its CPU budget).
+- The startup bench's transient runs with a 1 ns step limit to 0.95 us, the hd3 bench's with 250 ps and the cosim bench's with 150 ps. Against 500 ps the sixteen settling times at ss_cold matched to three digits (`signoff sim` on the circuit of commit b5d7057). Against the previous limits of the other two (100 ps each), HD3 stayed within 0.01 dB at ss_cold, 85 C, code 31 and at ff_hot, -40 C, and the cosim reached the same code at every corner with each margin about 0.03 dB lower, each from its own `signoff sim` run (note on CI past its CPU budget).
 - HD3 still rises slowly after the hd3 bench's window (600 ns to 1 us): a window at 1.2 to 1.6 us read -60.5 dBc against -61.7 dBc at ss_cold, 85 C, code 31, and 0.35 dB lower than the window at ff_hot, -40 C, the worst corner. The figures lie 20 dB inside the limit.
 - Our own rule rows of the core (LU.b and the wide-line spaces) stand in signoff/filter.toml, a configuration of kind models, because a configuration of kind analog takes no figure from a command bench that reads no netlist. The rules bench runs layout/rules.py on the drawn core's GDS once, with no corners. `make layout-rules` runs the same script outside CI.
 

@@ -17,7 +17,7 @@ Unless a line says otherwise, the figures come from one run of `.ci/run` on a cl
 | inp, inn | input | differential input, DC-coupled. The driving stage sets its common mode from vcm through its own common-mode loop, within +-20 mV of vcm, and the servo moves vcm until this common mode equals vref |
 | outp, outn | output | source-follower outputs, 0.5 pF per side |
 | vcm | output | the driving stage's common-mode reference, driven by the vcm servo. A gate-only load is assumed |
-| ibias | input | bias current into the pin, 20 uA at 27 C, proportional to absolute temperature |
+| ibias | input | bias current into the pin, 20 uA at 27 C, proportional to absolute temperature. The common-mode settling holds with a bias current that rises from zero together with the supply |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | |
 
@@ -26,6 +26,8 @@ Unless a line says otherwise, the figures come from one run of `.ci/run` on a cl
 The replica in tune_dac turns the DAC current into the internal reference vref, and both common-mode loops hold their node (X and Y) at vref. Every NMOS ring is then biased as the replica, provided that the inputs sit at vref too. The vcm pin is therefore not vref. A slow servo in tune_dac compares the inputs' mean, taken through rppd, with vref and moves the pin until the two agree, so that the driving stage's own common-mode offset reaches neither the gain nor the cutoff. The pin ends one driving-stage offset away from vref.
 
 The servo's loop runs through the driving stage's common-mode loop. It is judged with the slowest driving stage that we state and no load on the pin, and with the fastest and 1 pF (rows servo_margin_slow_driver and servo_margin_fast_driver). The servo's integrating capacitor hangs from vref, so the pin follows a code step at once and the trim needs no extra settling for it.
+
+At power-up the PMOS mirror that copies the DAC current has a large gate that rises with the supply. A start-up in tune_dac compares a small copy of the mirror with four DAC cells, pulls the gate down until the mirror carries three quarters of its code 0 current, and holds the vcm pin at vref through an NMOS switch meanwhile, so the servo starts near its final value. Once the mirror is up, the start-up rests with its pull-down off and draws about 9 uA (tt, 27 C, code 8). The settling is judged with a bias current that rises from zero with the supply and with 0.5 pF and 1 pF on the pin.
 
 ## Operating conditions
 

@@ -6,7 +6,7 @@ The servo holds the inputs' mean at vref only as well as its pair and mirror bal
 - With a tail from DAC reference cells and an NMOS pair in weak inversion, the pair's two drains sit far apart: the pin near vref on one side, the mirror's diode near vdd minus a PMOS threshold on the other, 0.55 V apart at ff, 1.32 V. Drain-induced barrier lowering in the pair then gave +12 mV at ff, 85 C, code 0 and -2 mV at ss, 85 C, code 31. Two devices in series a side only brought it to +8 mV, and a PMOS mirror at L 10 um changed nothing, which placed the offset in the pair.
 - Each side of the pair now has an NMOS cascode whose gate is on vref. Both pair drains then sit one cascode gate-source drop below vref, whatever the mirror's diode does. The cascodes are W/L 80 times the pair's, which leaves the pair about 0.14 V of drain voltage at ff, 85 C, code 0, where vref is lowest (0.435 V). With the gates on the pin, on an earlier tree, the offsets were within 0.5 mV of the table below, but the tail starved while the pin was low after a start (note on common-mode settling with a rising bias current).
 
-The table is from operating points of the whole macro in the startup bench's fixture with the driver on the pin, on the tree of commit 73d7e31 with the cascodes on vref and the mirror's start-up.
+The table is from operating points of the whole macro in the startup bench's fixture with the driver on the pin, on commit 3b061a0, with the cascodes on vref and the mirror's start-up.
 
 | Corner | code 0 | code 16 | code 31 |
 |---|---|---|---|
