@@ -41,8 +41,8 @@ foreach code 0 31
       alterparam code=$code
       alterparam latched=$start
       reset
-      * No tone runs here, so a 1 ns step limit gives the settling times of a 500 ps limit to three digits
-      * (ss_cold, 85 C, code 31, 1 pF). A start that settles later than about 0.85 us after its clock starts
+      * No tone runs here, so a 1 ns step limit gives the settling times of a 500 ps limit within 0.06 % (the
+      * sixteen starts at ss_cold). A start that settles later than about 0.85 us after its clock starts
       * reads as failed.
       tran 1n 0.95u
 

@@ -64,46 +64,46 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, trim proc
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit b7ea6a1 (2026-12-25; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only, each ring drain counted once) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. The driving stage follows vcm through its own common-mode loop with the offset that a row names. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
+Every figure below is from the clean-clone `.ci/run` of commit 207db41 (2026-12-26; `make test`, which calls `signoff run` on each configuration), with lpf_core drawn and extracted by Magic (capacitance only, each ring drain counted once) inside lpf_top, and the other blocks as schematics with estimated wire loads. Each row is trimmed at its own corner and runs at both temperature ends of each corner where the row asks. The driving stage follows vcm through its own common-mode loop with the offset that a row names. Mismatch uses ten fixed samples, at tt for the trim rows and at tt, ss_cold and ff_hot for gain and peaking. The datasheet (doc/datasheet.md) gives the same run's figures with their plots.
 
 | Row | Limit | Worst, extracted | Where | Range over the run | Margin |
 |---|---|---|---|---|---|
 | Cutoff after trim, tt | 237.5 to 262.5 MHz | 247.6 MHz | tt | | 10.1 MHz |
 | Cutoff after trim | 237.5 to 262.5 MHz | 246.4 MHz | ss_cold, -40 C | 246.4 to 249.7 MHz | 8.9 MHz |
-| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 245.7 MHz | tt, sample 9 | 245.7 to 249.9 MHz | 8.2 MHz |
+| Cutoff after trim, mismatch | 237.5 to 262.5 MHz | 245.1 MHz | tt, sample 5 | 245.1 to 249.5 MHz | 7.6 MHz |
 | Trim code found | found | found | every corner and sample | | |
-| Largest step between codes | 4 % | 3.45 % | tt, sample 9 | 3.16 to 3.45 % (corners), 3.18 to 3.45 % (mismatch) | 0.55 % |
+| Largest step between codes | 4 % | 3.45 % | ff_hot, -40 C | 3.16 to 3.45 % (corners), 3.27 to 3.40 % (mismatch) | 0.55 % |
 | Gain at 10 MHz | -1 to +1 dB | +0.36 dB | tt, -40 C | -0.20 to +0.36 dB | 0.64 dB |
-| Gain at 10 MHz, mismatch | -1 to +1 dB | +0.63 dB | ss_cold, sample 9 | -0.44 to +0.63 dB | 0.37 dB |
-| Passband peaking | 1 dB | 0.47 dB | ff_hot, -40 C | 0.16 to 0.47 dB (mismatch up to 0.44 dB) | 0.53 dB |
+| Gain at 10 MHz, mismatch | -1 to +1 dB | +0.66 dB | ss_cold, sample 9 | -0.45 to +0.66 dB | 0.34 dB |
+| Passband peaking | 1 dB | 0.47 dB | ff_hot, -40 C | 0.16 to 0.47 dB (mismatch up to 0.45 dB) | 0.53 dB |
 | HD3, 10 MHz, 200 mVpp differential | -32 dBc | -53.3 dBc | ff_hot, -40 C | -64.5 to -53.3 dBc | 21.3 dB |
 | Output noise, 1 to 500 MHz | 450 uV | 369 uV | ff_hot, 85 C | 286 to 369 uV | 81 uV |
-| Power at typical | 5 mW | 3.48 mW | tt | | 1.52 mW |
-| Common-mode phase margin | 45 deg | 61.9 deg | ff_hot, -40 C, vcm servo with the slowest driving stage, code 31 | 61.9 to 129 deg (X 91.5 to 129, Y 68.6 to 83.7, servo 61.9 to 80.7) | 16.9 deg |
-| Common-mode settling | 1 us | 0.60 us | ss_cold, 85 C, code 0, supply ramp | 0.30 to 0.60 us | 0.40 us |
+| Power at typical | 5 mW | 3.49 mW | tt | | 1.51 mW |
+| Common-mode phase margin | 45 deg | 59.4 deg | ff_hot, -40 C, vcm servo with the slowest driving stage, code 31 | 59.4 to 129 deg (X 91.5 to 129, Y 68.6 to 83.7, servo 59.4 to 79.7) | 14.4 deg |
+| Common-mode settling | 1 us | 0.76 us | ss_cold, 85 C, code 31, supply ramp, ibias rising with the supply, 1 pF on vcm | 0.27 to 0.76 us (48 starts: codes 0 and 31, supply ramp and latched start, 0.5 and 1 pF) | 0.24 us |
 | Trim in the loop: cutoff at the code reached | 237.5 to 262.5 MHz | 247.6 MHz | tt | 247.6 to 250.4 MHz (codes 8, 16, 5) | 10.1 MHz |
 | Trim in the loop: done without fail | done | done | every corner | trim 3.19 to 3.33 us | |
-| Model cutoff against the transistors | 3 % | 0.59 % | ff_hot | 0.39 to 0.59 % | 2.41 % |
+| Model cutoff against the transistors | 3 % | 0.59 % | ff_hot | 0.40 to 0.59 % | 2.41 % |
 | Model trim code against the transistors | 1 step | 1 step | ss_cold | 0 to 1 step | 0 |
 | Controller bench: failures, unknown outputs after reset, scaled-gm code error | 0 each | 0 each | Icarus | | |
 | Controller bench: missing and garbled answers flagged | flagged | flagged | Icarus | | |
 | trim_sar routed: violations, setup and hold slack (5 % derate) | 0, 0 ns, 0 ns | 0, 15.46 ns, 0.117 ns | slow and fast | | |
 
-Stretch rows: the cutoff after trim is within 3 % at every corner (246.4 MHz worst), and HD3 meets -38 dBc everywhere (-53.3 dBc worst). Every loop's least distance from -1 is 0.66 or more (the servo with the slowest driving stage at ff_hot, -40 C), and 0.75 or more for X and Y.
+Stretch rows: the cutoff after trim is within 3 % at every corner (246.4 MHz worst), and HD3 meets -38 dBc everywhere (-53.3 dBc worst). Every loop's least distance from -1 is 0.64 or more (the servo with the slowest driving stage at ff_hot, -40 C), and 0.75 or more for X and Y.
 
 Project rows, from the same run:
 
 | Row | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Trimmed cutoff against the driving stage's common mode (+-5 mV at the nominal code) | 0.12 %/mV | 0.0012 %/mV | ff_hot, -40 C | 0.0002 to 0.0012 %/mV |
-| Gain at 10 MHz, driving stage 20 mV below and above vcm | -0.75 to +0.75 dB | +0.39 dB | tt, -40 C, +20 mV | -0.21 to +0.39 dB |
+| Trimmed cutoff against the driving stage's common mode (+-5 mV at the nominal code) | 0.12 %/mV | 0.00044 %/mV | ss_cold, 85 C | 0.00016 to 0.00044 %/mV |
+| Gain at 10 MHz, driving stage 20 mV below and above vcm | -0.75 to +0.75 dB | +0.37 dB | tt, -40 C, +20 mV | -0.21 to +0.37 dB |
 | Peaking, driving stage 20 mV below and above vcm | 1 dB | 0.47 dB | ff_hot, -40 C, -20 mV | 0.16 to 0.47 dB |
 | Trim found, driving stage 20 mV below and above vcm | found | found | every corner, both temperatures | |
-| vcm servo margin, slowest driving stage (10 MHz, no load) | 45 deg | 61.9 deg | ff_hot, -40 C, code 31 | 61.9 to 69.2 deg |
-| vcm servo margin, fastest driving stage (1 GHz, 1 pF) | 45 deg | 77.5 deg | ss_cold, -40 C, code 31 | 77.5 to 80.7 deg |
+| vcm servo margin, slowest driving stage (10 MHz, no load) | 45 deg | 59.4 deg | ff_hot, -40 C, code 31 | 59.4 to 68.4 deg |
+| vcm servo margin, fastest driving stage (1 GHz, 1 pF) | 45 deg | 76.5 deg | ff_hot, -40 C, code 31 | 76.5 to 79.7 deg |
 | Trim PMOS current over its reference copy, X and Y, codes 0 and 31 | 0.2 to 5 | 0.32 | Y, ss_cold, 85 C, code 31 | 0.40 to 2.26 (X), 0.32 to 2.00 (Y) |
-| Joint, ibias 1.1 times and +20 mV, ff_hot, -40 C: found, cutoff, largest step, gain, peaking | found, 237.5 to 262.5 MHz, 4 %, -1 to +1 dB, 1 dB | found, 246.8 MHz, 3.43 %, +0.36 dB, 0.47 dB | code 2 | |
-| Joint, ibias 0.9 times and -20 mV, ss_cold, 85 C: found, cutoff, largest step, gain, peaking | found, 237.5 to 262.5 MHz, 4 %, -1 to +1 dB, 1 dB | found, 248.2 MHz, 3.24 %, -0.18 dB, 0.16 dB | code 22 | |
+| Joint, ibias 1.1 times and +20 mV, ff_hot, -40 C: found, cutoff, largest step, gain, peaking | found, 237.5 to 262.5 MHz, 4 %, -1 to +1 dB, 1 dB | found, 246.9 MHz, 3.43 %, +0.31 dB, 0.47 dB | code 2 | |
+| Joint, ibias 0.9 times and -20 mV, ss_cold, 85 C: found, cutoff, largest step, gain, peaking | found, 237.5 to 262.5 MHz, 4 %, -1 to +1 dB, 1 dB | found, 248.2 MHz, 3.24 %, -0.19 dB, 0.16 dB | code 22 | |
 | Output common mode, ibias 1.1 times at ss_cold and 0.9 times at ff_hot, 85 C | 0.2 V, 0.37 V | 0.217 V, 0.356 V | ss_cold, -40 C; ff_hot, 85 C | |
 | Follower sink and vbb headroom (vds - vdsat), ibias 1.1 times, ss_cold | 50 mV | 76.0 mV, 118.5 mV | 85 C | |
 | Gain at 10 MHz at the ibias ends | -1 to +1 dB | +0.32 dB | ss_cold, -40 C, 1.1 times | -0.23 to +0.32 dB |
@@ -111,11 +111,11 @@ Project rows, from the same run:
 | X and Y loop margins at code 31, ss_cold, 85 C | 45 deg | 78.6 deg | Y | X 129 deg |
 | vbb's PTAT multiplier settled after the ramp | 1 us | 0.11 us | tt, 85 C | 0.02 to 0.11 us |
 | Output coupling high-pass corner | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz |
-| Model cutoff at codes 0 and 31, node terms from the trimmed code | 3 % | 1.91 % | ss_cold, code 0 | 1.11 to 1.91 % (code 0), 0.71 to 1.20 % (code 31) |
+| Model cutoff at codes 0 and 31, node terms from the trimmed code | 3 % | 1.91 % | ss_cold, code 0 | 1.10 to 1.91 % (code 0), 0.71 to 1.20 % (code 31) |
 | gm2 units seen from Y, gm3 units seen from X (model bench) | 2.91 to 3.09 | 2.994, 2.999 | ss_cold, ff_hot | |
 | Core rules: LU.b distance, wide-line space margins on Metal1 to TopMetal2, violations | 20 um, 0 um, 0 | 2.05 um, 0.4 um (5 um on TopMetal2), 0 | drawn core | |
 
-The trim with mismatch at the two joint pairings is a record outside CI (`make ibias-tolerance`, doc/records/ibias-tolerance.md on commit d08bdb3). At ss_cold, 85 C with 0.9 times and -20 mV every sample holds. At ff_hot, -40 C with 1.1 times and +20 mV every sample finds a code and trims to 244.9 to 249.9 MHz, but sample 10 has a step of 4.37 % from code 0 to 1, over the 4 % limit. The same sample steps 4.37 % there with ibias alone, 4.47 % with the driver alone and 4.47 % with neither, so the miss is that sample's at the fast cold end, not the tolerances'. It stands in signoff/pending (see the note on the integrator's range).
+The trim with mismatch at the two joint pairings is a record outside CI (`make ibias-tolerance`, doc/records/ibias-tolerance.md on commit 207db41). At ss_cold, 85 C with 0.9 times and -20 mV every sample holds. At ff_hot, -40 C with 1.1 times and +20 mV every sample finds a code and trims to 243.2 to 249.2 MHz, but sample 10 has a step of 4.32 % from code 0 to 1, over the 4 % limit. The same sample steps 4.32 % there with ibias alone, 4.47 % with the driver alone and 4.47 % with neither, so the miss is that sample's at the fast cold end, not the tolerances'. It stands in signoff/pending (see the note on the integrator's range).
 
 The trim codes, the untrimmed spread and the drift with the 27 C code frozen, from the same run:
 
@@ -178,7 +178,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Benches
 
-Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spice`, which drives the macro as it will be used: the input through 200 Ohm a side from a driving stage whose output common mode follows the vcm pin through a common-mode loop of one pole (drive_cm_bw, 100 MHz unless a bench sets it), with an offset (cm_offset) and a load on the pin (drive_cm_load, 0.5 pF); the PTAT reference from a source with 10 MOhm output resistance, scaled by ibias_scale, whose current rises from zero with the supply as from a bias generator on the same vdd; the code pins through 1 kOhm at the supply's level; and 0.5 pF a side at the outputs. Benches that need the trimmed code run their own search (`benches/search.spice`). It follows the controller's rule: five bits from 10000, then the final code must compare below 250 MHz and code + 1 above.
+Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spice`, which drives the macro as it will be used: the input through 200 Ohm a side from a driving stage whose output common mode follows the vcm pin through a common-mode loop of one pole (drive_cm_bw, 100 MHz unless a bench sets it), with an offset (cm_offset) and a load on the pin (drive_cm_load, 0.5 pF); the PTAT reference from a source with 10 MOhm output resistance, scaled by ibias_scale, whose current in the startup bench rises from zero with the supply as from a bias generator on the same vdd (bias_follows_supply; the other benches hold the supply fixed); the code pins through 1 kOhm at the supply's level; and 0.5 pF a side at the outputs. Benches that need the trimmed code run their own search (`benches/search.spice`). It follows the controller's rule: five bits from 10000, then the final code must compare below 250 MHz and code + 1 above.
 
 | Bench | Prints |
 |---|---|
@@ -188,7 +188,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | noise | noise_uv, differential output noise from 1 to 500 MHz from .noise |
 | power | power_mw from a transient |
 | cmloop | at codes 0 and 31, for each CMFB loop and for the vcm servo's loop with the slowest driving stage (10 MHz, pin unloaded) and the fastest (1 GHz, 1 pF on the pin): pm_deg, the low-frequency sign, the crossover and the least distance of T from -1, by Tian's double injection at the opened vcp net or between the pin and the driving stage's reference input (post script benches/loopgain.py). Also x_trim_ratio and y_trim_ratio, each integral path's trim PMOS current over its reference copy |
-| startup | settle_us, the last time X's, Y's or the inputs' common mode lies more than 10 mV from vref, after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31, 0.5 pF and 1 pF on the vcm pin, the driving stage 20 mV above the pin; ptat_settle_us for vbb's multiplier |
+| startup | settle_us, the last time X's, Y's or the inputs' common mode lies more than 10 mV from vref, after a 100 ns supply ramp and after a start from X at vss and Y at vdd, codes 0 and 31, the bias current rising from zero with the supply, 0.5 pF and 1 pF on the vcm pin, the driving stage 20 mV above the pin; ptat_settle_us for vbb's multiplier |
 | drive_cm | fc_sensitivity_pct_per_mv, the trimmed cutoff with the driving stage moved 5 mV each way at the code found; gain at 10 MHz, peaking and trim found with the driving stage 20 mV below and above the pin, each trimmed at its offset |
 | core_cap (signoff/lpf_core.toml) | cx_ff and cy_ff, each side's capacitance at X and Y of the core alone, biased as in the filter |
 | core_split (signoff/lpf_core.toml) | each node's capacitance split into MIM, gates, junctions, overlap and wiring, for the ring core and the fingered core; no row reads it |
@@ -218,7 +218,7 @@ The model in CI is linear (k3 = 0). Its cubic term comes from model/hd3.toml, a 
 - The MIM bottom-plate stray is not in the kit's cap_cmim model. In the core it comes from extraction. The buffer adds it as an estimate (cparasitic).
 - Every row of the filter runs on the extracted core. The other blocks stay schematics, with the estimated wire loads of lpf_top on the nets between blocks.
 - The searches and the code sweeps set the code pins with `alter` on the fixture's code sources, not with `alterparam` and `reset`: a reset reads the circuit and the kit's models again, about 1.6 s each time, and the operating point and response come out the same (the model bench's unit table at tt, all 32 codes, was identical from the two decks).
-- The startup bench's transient runs with a 1 ns step limit to 0.95 us, the hd3 bench's with 250 ps and the cosim bench's with 150 ps. Against 500 ps the sixteen settling times at ss_cold matched to three digits (`signoff sim` on the circuit of commit b5d7057). Against the previous limits of the other two (100 ps each), HD3 stayed within 0.01 dB at ss_cold, 85 C, code 31 and at ff_hot, -40 C, and the cosim reached the same code at every corner with each margin about 0.03 dB lower, each from its own `signoff sim` run (note on CI past its CPU budget).
+- The startup bench's transient runs with a 1 ns step limit to 0.95 us, the hd3 bench's with 250 ps and the cosim bench's with 150 ps. Against a 500 ps limit the sixteen settling times at ss_cold moved by at most 0.4 ns (0.06 %), 0.7584 against 0.7585 us at ss_cold, 85 C, code 31, supply ramp, 1 pF (the CI run of commit 207db41, and `signoff sim signoff/filter.toml startup --corner ss_cold` on the same commit with the limit set to 500 ps). Against the previous limits of the other two (100 ps each), HD3 stayed within 0.01 dB at ss_cold, 85 C, code 31 and at ff_hot, -40 C, and the cosim reached the same code at every corner with each margin about 0.03 dB lower, each from its own `signoff sim` run (note on CI past its CPU budget).
 - HD3 still rises slowly after the hd3 bench's window (600 ns to 1 us): a window at 1.2 to 1.6 us read -60.5 dBc against -61.7 dBc at ss_cold, 85 C, code 31, and 0.35 dB lower than the window at ff_hot, -40 C, the worst corner. The figures lie 20 dB inside the limit.
 - Our own rule rows of the core (LU.b and the wide-line spaces) stand in signoff/filter.toml, a configuration of kind models, because a configuration of kind analog takes no figure from a command bench that reads no netlist. The rules bench runs layout/rules.py on the drawn core's GDS once, with no corners. `make layout-rules` runs the same script outside CI.
 

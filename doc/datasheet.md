@@ -8,7 +8,7 @@ Each figure below is marked with its source:
 - **model**: the real-number model (model/lpf_model.sv), with parameters from block simulations of the same run;
 - **logic**: the trim controller in Icarus or through the OpenROAD flow.
 
-Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit b7ea6a1 (2026-12-25, 19 min 45 s on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
+Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit 207db41 (2026-12-26, 21 min 36 s on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
 
 ## Pins
 
@@ -43,14 +43,14 @@ At power-up the PMOS mirror that copies the DAC current has a large gate that ri
 | Output load per side | | 0.5 | | pF |
 | Code pins, source resistance | | 1 | | kOhm |
 
-The ibias tolerance and the driving stage's offset hold together at every corner. With mismatch at ff_hot, -40 C, one sample of ten steps more than 4 % between codes with or without them, and every sample still trims within 242.5 to 250.0 MHz (see Results). The rows judge the two at once where they bind the trim range (0.9 times ibias with the driving stage 20 mV below vcm at ss_cold, 85 C, and 1.1 times with 20 mV above at ff_hot, -40 C), and ibias alone where it binds the follower's sinks, vbb and the output common mode.
+The ibias tolerance and the driving stage's offset hold together at every corner. With mismatch at ff_hot, -40 C, one sample of ten steps more than 4 % between codes with or without them, and every sample still trims within 243.2 to 249.5 MHz (see Results). The rows judge the two at once where they bind the trim range (0.9 times ibias with the driving stage 20 mV below vcm at ss_cold, 85 C, and 1.1 times with 20 mV above at ff_hot, -40 C), and ibias alone where it binds the follower's sinks, vbb and the output common mode.
 
 | Characteristic | Value |
 |---|---|
-| Inputs' common mode, after the servo | vref, which lies at 0.44 to 0.71 V over the crossings and codes (tune_dac's bench with the servo sensing its own pin, crossings record, commit a68c42d) |
+| Inputs' common mode, after the servo | vref, which lies at 0.44 to 0.71 V over the crossings and codes (tune_dac's bench with the servo sensing its own pin, crossings record, commit 207db41) |
 | Trimmed cutoff against the driving stage's common mode | at most 0.12 %/mV (row fc_driver_sensitivity), figure under Results |
 | Output common mode | held to at least 0.2 V and at most 0.37 V at the ends of the ibias tolerance that bind it (rows out_cm_ibias_high and out_cm_ibias_low), figures under Results |
-| ibias pin voltage at 20 uA | 0.55 to 0.79 V over the crossings (crossings record, commit a68c42d) |
+| ibias pin voltage at 20 uA | 0.55 to 0.79 V over the crossings (crossings record, commit 207db41) |
 
 ## Trim
 
@@ -87,7 +87,7 @@ Timing of the trim:
 | Handshake overhead per answer | about 8 clocks (160 ns) | cosim |
 | Trim on transistors, from start to done | 3.33 us (tt, ss_cold), 3.19 us (ff_hot) | extracted, cosim |
 
-In the cosim bench the tester waits 40 to 300 ns after each code change, longer for larger steps, because the common-mode loops take about 0.3 us to bring the units to a new current, and then correlates over one 100 ns window. A system tester needs the same care. In the run the answers next to the boundary lay 0.05 to 0.20 dB from it (the final code and code + 1 at each corner, read at a 150 ps step). A wavering answer to a check costs one comparison more, and the trim ends in fail when the tester gives the same wrong answer twice.
+In the cosim bench the tester waits 40 to 300 ns after each code change, longer for larger steps, because the common-mode loops take about 0.3 us to bring the units to a new current, and then correlates over one 100 ns window. A system tester needs the same care. In the run the answers next to the boundary lay 0.04 to 0.20 dB from it (the final code and code + 1 at each corner, read at a 150 ps step). A wavering answer to a check costs one comparison more, and the trim ends in fail when the tester gives the same wrong answer twice.
 
 ## Results
 
@@ -97,21 +97,21 @@ Each row holds at every corner (tt at 1.2 V and 27 C, ss_cold at 1.08 V, ff_hot 
 |---|---|---|---|---|---|---|
 | Cutoff after trim | tt, 27 C | 237.5 to 262.5 MHz | 247.6 MHz | tt | | extracted |
 | Cutoff after trim | every corner, -40 and 85 C | 237.5 to 262.5 MHz | 246.4 MHz | ss_cold, -40 C | 246.4 to 249.7 MHz | extracted |
-| Cutoff after trim, mismatch | tt, 10 samples | 237.5 to 262.5 MHz | 245.7 MHz | tt, sample 9 | 245.7 to 249.9 MHz | extracted |
+| Cutoff after trim, mismatch | tt, 10 samples | 237.5 to 262.5 MHz | 245.1 MHz | tt, sample 5 | 245.1 to 249.5 MHz | extracted |
 | Trim code found | every corner | found | found | | | extracted |
-| Largest cutoff step between codes | every corner, -40 and 85 C | 4 % | 3.45 % | tt, sample 9 | 3.16 to 3.45 % (mismatch 3.18 to 3.45 %) | extracted |
+| Largest cutoff step between codes | every corner, -40 and 85 C | 4 % | 3.45 % | ff_hot, -40 C | 3.16 to 3.45 % (mismatch 3.27 to 3.40 %) | extracted |
 | Gain at 10 MHz | every corner, -40 and 85 C | -1 to +1 dB | +0.36 dB | tt, -40 C | -0.20 to +0.36 dB | extracted |
-| Gain at 10 MHz, mismatch | 10 samples at each corner | -1 to +1 dB | +0.63 dB | ss_cold, sample 9 | -0.44 to +0.63 dB | extracted |
-| Passband peaking | every corner, -40 and 85 C | 1 dB | 0.47 dB | ff_hot, -40 C | 0.16 to 0.47 dB (mismatch up to 0.44 dB) | extracted |
+| Gain at 10 MHz, mismatch | 10 samples at each corner | -1 to +1 dB | +0.66 dB | ss_cold, sample 9 | -0.45 to +0.66 dB | extracted |
+| Passband peaking | every corner, -40 and 85 C | 1 dB | 0.47 dB | ff_hot, -40 C | 0.16 to 0.47 dB (mismatch up to 0.45 dB) | extracted |
 | HD3 | 10 MHz, 200 mVpp differential | -32 dBc | -53.3 dBc | ff_hot, -40 C | -64.5 to -53.3 dBc | extracted |
 | Output noise | 1 to 500 MHz, differential | 450 uV | 369 uV | ff_hot, 85 C | 286 to 369 uV | extracted |
-| Power | tt | 5 mW | 3.48 mW | tt | | extracted |
-| Common-mode phase margin | X, Y and servo loops, codes 0 and 31 | 45 deg | 61.9 deg | ff_hot, -40 C, servo, slowest driving stage | X 91.5 to 129, Y 68.6 to 83.7, servo 61.9 to 80.7 deg | extracted |
-| Common-mode settling to 10 mV | supply ramp and latched start, codes 0 and 31, driving stage 20 mV off | 1 us | 0.60 us | ss_cold, 85 C | 0.30 to 0.60 us | extracted |
+| Power | tt | 5 mW | 3.49 mW | tt | | extracted |
+| Common-mode phase margin | X, Y and servo loops, codes 0 and 31 | 45 deg | 59.4 deg | ff_hot, -40 C, code 31, servo, slowest driving stage | X 91.5 to 129, Y 68.6 to 83.7, servo 59.4 to 79.7 deg | extracted |
+| Common-mode settling to 10 mV | supply ramp and latched start, codes 0 and 31, driving stage 20 mV off, ibias rising from zero with the supply, 0.5 and 1 pF on vcm | 1 us | 0.76 us | ss_cold, 85 C, code 31, supply ramp, 1 pF | 0.27 to 0.76 us (margin 0.24 us) | extracted |
 | Output coupling high-pass corner | every corner, -40 and 85 C | 1 MHz | 0.80 MHz | ff_hot, -40 C | 0.53 to 0.80 MHz | extracted |
 | Cutoff after trim by trim_sar in the loop | each corner at its own temperature | 237.5 to 262.5 MHz | 247.6 MHz | tt | 247.6 to 250.4 MHz | extracted, cosim |
 | Trim in the loop ends done without fail | each corner | done | done | | codes 8, 16, 5 | extracted, cosim |
-| Model cutoff against the transistors | at the transistors' code, each corner | 3 % | 0.59 % | ff_hot | 0.39 to 0.59 % | model |
+| Model cutoff against the transistors | at the transistors' code, each corner | 3 % | 0.59 % | ff_hot | 0.40 to 0.59 % | model |
 | Model cutoff at codes 0 and 31 | node terms from the trimmed code | 3 % | 1.91 % | ss_cold, code 0 | 0.71 to 1.91 % | model |
 | Model trim code against the transistors | each corner | 1 step | 1 step | ss_cold | 0 to 1 step | model |
 | Controller bench failures | Icarus, on the model | 0 | 0 | | | logic |
@@ -126,22 +126,22 @@ The driving stage and the bias current, from the same run:
 
 | Parameter | Conditions | Limit | Worst | Where | Range over the run | Source |
 |---|---|---|---|---|---|---|
-| Trimmed cutoff against the driving stage's common mode | trimmed at the nominal driver, then +-5 mV at that code, every corner, -40 and 85 C | 0.12 %/mV | 0.0012 %/mV | ff_hot, -40 C | 0.0002 to 0.0012 %/mV | extracted |
-| Gain at 10 MHz | driving stage 20 mV below and above vcm, each trimmed there | -0.75 to +0.75 dB | +0.39 dB | tt, -40 C, +20 mV | -0.21 to +0.39 dB | extracted |
+| Trimmed cutoff against the driving stage's common mode | trimmed at the nominal driver, then +-5 mV at that code, every corner, -40 and 85 C | 0.12 %/mV | 0.00044 %/mV | ss_cold, 85 C | 0.00016 to 0.00044 %/mV | extracted |
+| Gain at 10 MHz | driving stage 20 mV below and above vcm, each trimmed there | -0.75 to +0.75 dB | +0.37 dB | tt, -40 C, +20 mV | -0.21 to +0.37 dB | extracted |
 | Passband peaking | driving stage 20 mV below and above vcm | 1 dB | 0.47 dB | ff_hot, -40 C, -20 mV | 0.16 to 0.47 dB | extracted |
-| Servo phase margin | slowest driving stage (10 MHz, no load on vcm) | 45 deg | 61.9 deg | ff_hot, -40 C, code 31 | 61.9 to 69.2 deg | extracted |
-| Servo phase margin | fastest driving stage (1 GHz, 1 pF on vcm) | 45 deg | 77.5 deg | ss_cold, -40 C, code 31 | 77.5 to 80.7 deg | extracted |
-| Inputs' common mode against vref after the servo | every ac run, driving stage at vcm | | | | -1.4 to +4.4 mV | extracted |
-| Cutoff after trim, largest step, gain, peaking | ibias 1.1 times, driving stage +20 mV, ff_hot, -40 C | as above | 246.8 MHz, 3.43 %, +0.36 dB, 0.47 dB | code 2 | | extracted |
-| Cutoff after trim, largest step, gain, peaking | ibias 0.9 times, driving stage -20 mV, ss_cold, 85 C | as above | 248.2 MHz, 3.24 %, -0.18 dB, 0.16 dB | code 22 | | extracted |
+| Servo phase margin | slowest driving stage (10 MHz, no load on vcm) | 45 deg | 59.4 deg | ff_hot, -40 C, code 31 | 59.4 to 68.4 deg | extracted |
+| Servo phase margin | fastest driving stage (1 GHz, 1 pF on vcm) | 45 deg | 76.5 deg | ff_hot, -40 C, code 31 | 76.5 to 79.7 deg | extracted |
+| Inputs' common mode against vref after the servo | every ac run, driving stage at vcm | | | | -0.7 to +4.6 mV | extracted |
+| Cutoff after trim, largest step, gain, peaking | ibias 1.1 times, driving stage +20 mV, ff_hot, -40 C | as above | 246.9 MHz, 3.43 %, +0.31 dB, 0.47 dB | code 2 | | extracted |
+| Cutoff after trim, largest step, gain, peaking | ibias 0.9 times, driving stage -20 mV, ss_cold, 85 C | as above | 248.2 MHz, 3.24 %, -0.19 dB, 0.16 dB | code 22 | | extracted |
 | Output common mode | ibias 1.1 times at ss_cold, 0.9 times at ff_hot | 0.2 to 0.37 V | 0.217 V, 0.356 V | ss_cold, -40 C; ff_hot, 85 C | | extracted |
 | Follower sink and vbb headroom | ibias 1.1 times, ss_cold, 85 C | 50 mV | 76.0 mV, 118.5 mV | | | extracted |
 | Gain at 10 MHz | ibias 0.9 and 1.1 times | -1 to +1 dB | +0.32 dB | ss_cold, -40 C, 1.1 times | -0.23 to +0.32 dB | extracted |
 | HD3 | ibias 1.1 times, and code 31, ss_cold, 85 C | -32 dBc | -60.9 dBc | 1.1 times | -61.7 dBc at code 31 | extracted |
 
-With mismatch, the two joint pairings are a record outside CI (`make ibias-tolerance`, doc/records/ibias-tolerance.md, commit d08bdb3). At ss_cold, 85 C with 0.9 times and -20 mV every sample holds (largest step 3.31 %). At ff_hot, -40 C with 1.1 times and +20 mV every sample finds a code and trims to 244.9 to 249.9 MHz, but one sample of ten steps 4.37 % from code 0 to 1, over the 4 % limit, because Y's integrator reaches the end of its range there. The same sample steps 4.37 % at ff_hot, -40 C with ibias 1.1 times alone, 4.47 % with +20 mV alone and 4.47 % with neither, while the other nine stay within 3.7 %. So +-10 % of ibias and +-20 mV of driving-stage offset hold together at every corner without mismatch, and with mismatch they change nothing that fails: the one sample that steps over 4 % at the fast, cold end does so at nominal ibias and offset too, and every sample trims to 242.5 to 250.0 MHz there in every case. That miss is an open item (signoff/pending).
+With mismatch, the two joint pairings are a record outside CI (`make ibias-tolerance`, doc/records/ibias-tolerance.md, commit 207db41). At ss_cold, 85 C with 0.9 times and -20 mV every sample holds (largest step 3.29 %). At ff_hot, -40 C with 1.1 times and +20 mV every sample finds a code and trims to 243.2 to 249.2 MHz, but one sample of ten steps 4.32 % from code 0 to 1, over the 4 % limit; on an earlier tree that sample's Y integrator was found at the end of its range (note on the integrator's range). The same sample steps 4.32 % at ff_hot, -40 C with ibias 1.1 times alone, 4.47 % with +20 mV alone and 4.47 % with neither, while the other nine stay within 3.6 %. So +-10 % of ibias and +-20 mV of driving-stage offset hold together at every corner without mismatch, and with mismatch they change nothing that fails: the one sample that steps over 4 % at the fast, cold end does so at nominal ibias and offset too, and every sample trims to 243.2 to 249.5 MHz there in every case. That miss is an open item (signoff/pending).
 
-Beside the limits, the same run gives: the cutoff after trim within 3 % at every corner (246.4 MHz worst), HD3 within -38 dBc everywhere (-53.3 dBc worst), and every common-mode loop at least 0.66 from -1 over the whole sweep (the servo with the slowest driving stage, ff_hot, -40 C). Untrimmed, at code 12, the cutoff spreads from 228.9 MHz (ss_cold, 85 C) to 297.0 MHz (ff_hot, -40 C), and the code set at 27 C moves the cutoff by -1.1 to -4.0 % at the temperature ends, which is why the trim runs at power-up in the system's own temperature.
+Beside the limits, the same run gives: the cutoff after trim within 3 % at every corner (246.4 MHz worst), HD3 within -38 dBc everywhere (-53.3 dBc worst), and every common-mode loop at least 0.64 from -1 over the whole sweep (the servo with the slowest driving stage, ff_hot, -40 C). Untrimmed, at code 12, the cutoff spreads from 228.9 MHz (ss_cold, 85 C) to 297.0 MHz (ff_hot, -40 C), and the code set at 27 C moves the cutoff by -1.1 to -4.0 % at the temperature ends, which is why the trim runs at power-up in the system's own temperature.
 
 Trim codes found by the transistor benches in the same run:
 

@@ -6,4 +6,4 @@ The cause was the decks, not the queue. Every search and code sweep set the code
 
 The fix sets the code pins with `alter` on the fixture's ecode sources: in the searches (benches/search.spice), the trim sweep and the model bench. It also sweeps the trim bench at 100 points a decade from 1 MHz to 1 GHz, runs the startup transient with a 250 ps step limit and the hd3 transient with 100 ps, and skips gmin stepping in the held-node deck. Each change was run at tt against the old deck. The figures were identical, or within 0.02 % (trim cutoff), four digits (settling) and 0.01 dB (HD3). The clean-clone run of commit 693e18b then took 27.5 minutes (spec check 1399 s, faults 178 s).
 
-The held-node deck has since gone back to trying gmin stepping before source stepping. With the mirror's start-up in tune_dac, source stepping failed there at ss_cold and gmin stepping at ff_hot (note on common-mode settling with a rising bias current).
+The held-node deck has since gone back to trying gmin stepping before source stepping, and starts from a nodeset of the mirror start-up's gate at vss. With the mirror's start-up in tune_dac, source stepping failed there at ss_cold and gmin stepping at ff_hot (note on common-mode settling with a rising bias current).

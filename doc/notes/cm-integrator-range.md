@@ -26,4 +26,6 @@ Three attempts, each run on that sample and on the corners that bound the trim r
 
 `make ibias-tolerance` on commit d08bdb3 also ran the fast cold end with each tolerance alone and with neither. Sample 10 misses in every case: 4.37 % with ibias 1.1 times alone, 4.47 % with the driver 20 mV above alone, and 4.47 % at nominal ibias with the driver at vcm, where the other nine samples stay within 3.32 to 3.69 %. So the miss belongs to that sample's mismatch at ff, -40 C, where the trim runs at low codes, and neither tolerance causes it. The specification's step row with mismatch runs at tt, where the ten samples stay within 3.18 to 3.45 %.
 
-An integrator whose gain makes its place in the range irrelevant (a cascoded reference mirror, or a trim device that can both source and sink) would reach both. That is a change to the integral path of both loops and to their margins, so the design stays as signed off here, and the miss stays in signoff/pending with its best figure, 4.37 %.
+On commit 207db41, with the mirror's start-up in tune_dac and the servo's cascodes on vref, the same record gives sample 10 a step of 4.32 % from code 0 to 1 at the joint pairing and with ibias 1.1 times alone, and 4.47 % with the driver alone and with neither, while the other nine stay within 3.32 to 3.60 % in every case. The step row with mismatch at tt gives 3.27 to 3.40 % in the CI run of the same commit.
+
+An integrator whose gain makes its place in the range irrelevant (a cascoded reference mirror, or a trim device that can both source and sink) would reach both. That is a change to the integral path of both loops and to their margins, so the design stays as signed off here, and the miss stays in signoff/pending with its best figure, 4.32 %.

@@ -16,10 +16,10 @@ The pin and the internal reference are now split. The replica in tune_dac sets v
 - cint (1.6 pF) hangs from vref, not from vss. A code step moves vref, and the pin follows through cint at once, so the servo takes up only the driver's offset and the code steps of the trim need no extra settling.
 - The servo's loop runs through the driving stage's common-mode loop. The fixture models that loop as one pole at drive_cm_bw (100 MHz by default) with cm_offset and drive_cm_load (0.5 pF) on the pin. cmloop opens it at the pin (Tian's double injection) with the slowest driving stage we state, 10 MHz and no load, and with the fastest, 1 GHz and 1 pF.
 
-| Condition (cmloop on bdf8a17, every corner, both temperature ends, codes 0 and 31) | Crossover | Phase margin |
+| Condition (cmloop in the clean-clone CI run of 207db41, every corner, both temperature ends, codes 0 and 31) | Crossover | Phase margin |
 |---|---|---|
-| Driving stage at 10 MHz, pin unloaded | 0.9 to 1.4 MHz | 61.8 to 69.2 deg |
-| Driving stage at 1 GHz, 1 pF on the pin | 0.6 to 0.8 MHz | 77.5 to 80.7 deg |
+| Driving stage at 10 MHz, pin unloaded | 0.9 to 1.4 MHz | 59.4 to 68.4 deg |
+| Driving stage at 1 GHz, 1 pF on the pin | 0.6 to 0.9 MHz | 76.5 to 79.7 deg |
 
 With the servo the trimmed cutoff moves 0.006 to 0.009 % per mV of driver offset at tt (drive_cm on 73c7d9d), and 20 mV either way moves the code by at most one. With the inputs forced 5 mV away from vref (a scratch deck at tt, code 8, that drives the inputs from vref and leaves the servo out), the cutoff moves 0.034 % per mV and the gain 0.042 dB per mV, so the servo's own offset reaches the gain, not the trim range.
 
