@@ -151,7 +151,7 @@ Trim codes found by the transistor benches in the same run:
 | ss_cold | 15 | 15 | 18 | 173.9 / 300.5 MHz | 174.4 / 275.6 MHz |
 | ff_hot | 3 | 4 | 5 | 218.3 / 388.1 MHz | 217.1 / 365.2 MHz |
 
-Records outside CI, each named with its commit (the circuit is the same in each): the model's trimmed cutoff over the corner and temperature grid (doc/records/model-grid.md, commit c070c8c: within 0.39 to 0.59 % of the transistors at the code found and 0.71 to 2.75 % at codes 0 and 31, the codes equal except 16 against 15 at ss_cold, -40 C), the calibration over 300 gm draws (doc/records/model-calibration.md, commit c070c8c: every draw trimmed, 243.7 to 250.0 MHz), HD3 against amplitude (doc/records/model-hd3.md, commit c070c8c, under Curves), Y's net conductance and the gain at codes 0, trimmed and 31 (doc/records/y-node.md, commit e74c61f: 22.0 to 92.5 uS, gain -0.52 to +0.37 dB), the trim with mismatch at the joint pairings and at the fast cold end with each tolerance alone and with neither (doc/records/ibias-tolerance.md, commit d08bdb3, above), and the block benches at the crossings of the ranges (doc/crossings.md, commit a68c42d).
+Records outside CI, each named with its commit, all of the present circuit (besides documents, the grid's commit differs from the others only in the model bench's starting point for one operating point and in the seventh digit of three parameters at tt): the model's trimmed cutoff over the corner and temperature grid (doc/records/model-grid.md, commit 05efc46: within 0.39 to 0.59 % of the transistors at the code found and 0.71 to 2.75 % at codes 0 and 31, the codes equal except 16 against 15 at ss_cold, -40 C), the calibration over 300 gm draws (doc/records/model-calibration.md, commit 207db41: every draw trimmed, 243.7 to 250.0 MHz), HD3 against amplitude (doc/records/model-hd3.md, commit 207db41, under Curves), Y's net conductance and the gain at codes 0, trimmed and 31 (doc/records/y-node.md, commit 207db41: 22.0 to 92.5 uS, gain -0.52 to +0.37 dB), the trim with mismatch at the joint pairings and at the fast cold end with each tolerance alone and with neither (doc/records/ibias-tolerance.md, commit 207db41, above), and the block benches at the crossings of the ranges (doc/crossings.md, commit 207db41).
 
 ## Curves
 
@@ -163,7 +163,7 @@ Cutoff against code at both temperature ends of every corner (extracted, trim be
 
 ![fc against code](plots/fc_code.png)
 
-HD3 at 10 MHz against the differential input amplitude after trim (extracted transistors at 100, 200 and 400 mVpp as points, the model with its cubic term fitted at 100 and 400 mVpp as lines; doc/records/model-hd3.md, `make model-hd3` on commit c070c8c). One cubic term leaves the model within 0.83 dB of the transistors at the fit amplitudes (tt worst) and within 1.62 dB at 200 mVpp, which the fit does not use (ss_cold worst). The model's curve below about 100 mVpp is its floor, the start's tail in the measuring window (-77 to -81 dBc with k3 = 0):
+HD3 at 10 MHz against the differential input amplitude after trim (extracted transistors at 100, 200 and 400 mVpp as points, the model with its cubic term fitted at 100 and 400 mVpp as lines; doc/records/model-hd3.md, `make model-hd3` on commit 207db41). One cubic term leaves the model within 0.83 dB of the transistors at the fit amplitudes (tt worst) and within 1.62 dB at 200 mVpp, which the fit does not use (ss_cold worst). The model's curve below about 100 mVpp is its floor, the start's tail in the measuring window (-77 to -81 dBc with k3 = 0):
 
 ![HD3 against amplitude](plots/hd3.png)
 
