@@ -8,7 +8,7 @@ Each figure below is marked with its source:
 - **model**: the real-number model (model/lpf_model.sv), with parameters from block simulations of the same run;
 - **logic**: the trim controller in Icarus or through the OpenROAD flow.
 
-Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit 207db41 (2026-12-26, 21 min 36 s on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
+Unless a line says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit 4b698f0 (2026-12-26, 23 min 33 s on 8 cores; `make test`, which calls `signoff run` on every configuration), and the plots from `doc/plots.py` on that run's folders.
 
 ## Pins
 
@@ -17,7 +17,7 @@ Unless a line says otherwise, the figures come from one run of `.ci/run` on a cl
 | inp, inn | input | differential input, DC-coupled. The driving stage sets its common mode from vcm through its own common-mode loop, within +-20 mV of vcm, and the servo moves vcm until this common mode equals vref |
 | outp, outn | output | source-follower outputs, 0.5 pF per side |
 | vcm | output | the driving stage's common-mode reference, driven by the vcm servo. A gate-only load is assumed |
-| ibias | input | bias current into the pin, 20 uA at 27 C, proportional to absolute temperature. The common-mode settling holds with a bias current that rises from zero together with the supply |
+| ibias | input | bias current into the pin, 20 uA at 27 C, proportional to absolute temperature. The common-mode settling figure holds with a bias current that rises from zero together with the supply, as from a bias generator on the same vdd, and with 0 to 1 pF on vcm |
 | code4..code0 | input | trim code at CMOS levels, code4 is the MSB |
 | vdd, vss | supply | |
 

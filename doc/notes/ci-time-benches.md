@@ -18,3 +18,5 @@ The fixes change step limits and stop times only. No row, corner, temperature or
 - cosim keeps its transient of 3.7 us, which leaves room for one check asked again, and its settling waits, which were set from measured settling at ff_hot. Its step limit went from 100 to 150 ps, which reads each margin about 0.03 dB lower and takes 490 to 530 CPU-seconds a corner in place of 700. The codes reached stayed 8, 16 and 5 at tt, ss_cold and ff_hot, against 8, 15 and 5 from the AC search, so within one step as before. It can't be brought under a third of 15 minutes without a shorter window or less settling, so its time-out is three times its CPU time, 27 minutes.
 
 With these limits, the clean-clone `.ci/run` of commit b7ea6a1 on an otherwise idle machine took 115.6 core-minutes in all, about 112.3 of them in signoff/filter.toml. Summed over their runs (each process's CPU time read from /proc every half second): trim 23.2, cosim 21.9 (7.1 to 7.4 a corner, against its 27-minute time-out), startup 12.9 and hd3 11.2 core-minutes.
+
+With the mirror's start-up in tune_dac and the servo's cascodes on vref, the clean-clone `.ci/run` took 128.3 core-minutes on commit 207db41 and 133.9 on commit 4b698f0, whose benches differ only in the model bench's starting point for one operating point; both ran on an otherwise idle machine and gave the same figures. That is over the 120 core-minutes that the CI budget of the Architecture of the 250 MHz gm-C channel filter (Beyond the specification) allows before the two modes add their rows, and the miss stands in signoff/pending. Summed over their runs in the run of 4b698f0: trim 27.2, cosim 25.0 (8.2 to 8.4 a corner), startup 17.2 and hd3 12.1 core-minutes. Against the run of b7ea6a1 the trim, cosim and hd3 benches took 8 to 17 % more, about the 13 % more Newton iterations that a sweep of eight codes at tt, 85 C counted for the start-up and the cascodes (note on common-mode settling with a rising bias current), and startup 33 % more, since it now runs 48 starts at a 1 ns limit where it ran 24 at 500 ps. No bench was shortened for it.
