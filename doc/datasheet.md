@@ -27,7 +27,7 @@ The replica in tune_dac turns the DAC current into the internal reference vref, 
 
 The servo's loop runs through the driving stage's common-mode loop. It is judged with the slowest driving stage that we state and no load on the pin, and with the fastest and 1 pF (rows servo_margin_slow_driver and servo_margin_fast_driver). The servo's integrating capacitor hangs from vref, so the pin follows a code step at once and the trim needs no extra settling for it.
 
-At power-up the PMOS mirror that copies the DAC current has a large gate that rises with the supply. A start-up in tune_dac compares a small copy of the mirror with four DAC cells, pulls the gate down until the mirror carries three quarters of its code 0 current, and holds the vcm pin at vref through an NMOS switch meanwhile, so the servo starts near its final value. Once the mirror is up, the start-up rests with its pull-down off and draws about 9 uA (tt, 27 C, code 8). The settling is judged with a bias current that rises from zero with the supply and with 0.5 pF and 1 pF on the pin.
+At power-up the PMOS mirror that copies the DAC current has a large gate that rises with the supply. A start-up in tune_dac compares a small copy of the mirror with four DAC cells, pulls the gate down until the mirror carries three quarters of its code 0 current, and holds the vcm pin at vref through an NMOS switch meanwhile, so the servo starts near its final value. Once the mirror is up, the start-up rests with its pull-down off and draws about 9 uA (tt, 27 C, code 8; an operating point of the startup bench's netlist on commit 3b061a0, the present circuit). The settling is judged with a bias current that rises from zero with the supply and with 0.5 pF and 1 pF on the pin.
 
 ## Operating conditions
 
@@ -151,7 +151,7 @@ Trim codes found by the transistor benches in the same run:
 | ss_cold | 15 | 15 | 18 | 173.9 / 300.5 MHz | 174.4 / 275.6 MHz |
 | ff_hot | 3 | 4 | 5 | 218.3 / 388.1 MHz | 217.1 / 365.2 MHz |
 
-Records outside CI, each named with its commit, all of the present circuit (besides documents, the grid's commit differs from the others only in the model bench's starting point for one operating point and in the seventh digit of three parameters at tt): the model's trimmed cutoff over the corner and temperature grid (doc/records/model-grid.md, commit 05efc46: within 0.39 to 0.59 % of the transistors at the code found and 0.71 to 2.75 % at codes 0 and 31, the codes equal except 16 against 15 at ss_cold, -40 C), the calibration over 300 gm draws (doc/records/model-calibration.md, commit 207db41: every draw trimmed, 243.7 to 250.0 MHz), HD3 against amplitude (doc/records/model-hd3.md, commit 207db41, under Curves), Y's net conductance and the gain at codes 0, trimmed and 31 (doc/records/y-node.md, commit 207db41: 22.0 to 92.5 uS, gain -0.52 to +0.37 dB), the trim with mismatch at the joint pairings and at the fast cold end with each tolerance alone and with neither (doc/records/ibias-tolerance.md, commit 207db41, above), and the block benches at the crossings of the ranges (doc/crossings.md, commit 207db41).
+Records outside CI, each on the present circuit and named with its commit: the model's trimmed cutoff over the corner and temperature grid (doc/records/model-grid.md, commit 05efc46: within 0.39 to 0.59 % of the transistors at the code found and 0.71 to 2.75 % at codes 0 and 31, the codes equal except 16 against 15 at ss_cold, -40 C), the calibration over 300 gm draws (doc/records/model-calibration.md, commit 207db41: every draw trimmed, 243.7 to 250.0 MHz), HD3 against amplitude (doc/records/model-hd3.md, commit 207db41, under Curves), Y's net conductance and the gain at codes 0, trimmed and 31 (doc/records/y-node.md, commit 207db41: 22.0 to 92.5 uS, gain -0.52 to +0.37 dB), the trim with mismatch at the joint pairings and at the fast cold end with each tolerance alone and with neither (doc/records/ibias-tolerance.md, commit 207db41, above), and the block benches at the crossings of the ranges (doc/crossings.md, commit 207db41).
 
 ## Curves
 

@@ -11,7 +11,7 @@ We ran probe decks built from the startup bench's netlist, with the waveforms sa
 
 ## Fix
 
-- A start-up for the mirror. A PMOS copy of the mirror at 5/16 of a unit feeds an NMOS mirror that pulls kick down, and four DAC cells biased like the others pull it up through a PMOS mirror. While the copy carries less than the cells, kick is high and an NMOS pull-down draws the mirror gate down. kick lets go at three quarters of the copy's final current at code 0 and at a quarter at code 31, and since the copy carries more than the cells at every code, a code step never sets it. At rest kick sits at 0.01 to 0.07 V (operating points at five corners and codes 0, 16 and 31), and a diode in the pull-down's source, fed by a third copy of the cells' current, holds the source 0.2 to 0.4 V up. The pull-down then leaks 0.3 nA at ff_hot, 85 C, code 5, against 11.1 uA in the mirror. The start-up draws 8.6 uA from the supply at tt, 27 C, code 8.
+- A start-up for the mirror. A PMOS copy of the mirror at 5/16 of a unit feeds an NMOS mirror that pulls kick down, and four DAC cells biased like the others pull it up through a PMOS mirror. While the copy carries less than the cells, kick is high and an NMOS pull-down draws the mirror gate down. kick lets go at three quarters of the copy's final current at code 0 and at a quarter at code 31, and since the copy carries more than the cells at every code, a code step never sets it. At rest kick sits at 0.01 to 0.07 V (operating points of the startup bench's netlist on commit 3b061a0, at five corners and codes 0, 16 and 31), and a diode in the pull-down's source, fed by a third copy of the cells' current, holds the source 0.2 to 0.4 V up. The pull-down then leaks 0.3 nA at ff_hot, 85 C, code 5, against 11.1 uA in the mirror. The start-up draws 8.6 uA from the supply at tt, 27 C, code 8.
 - While kick is high, an NMOS switch holds the pin at vref, so the servo starts near its final value. An inverter for a PMOS half made source stepping fail in the model bench's deck with X and Y held, so the switch has no PMOS half.
 - The servo's cascodes have their gates on vref. Both pair drains still sit at the same voltage, and the servo's offset at five corners and codes 0, 16 and 31 is within 0.5 mV of the figures taken with the gates on the pin on an earlier tree (note on the offset of the vcm servo).
 - The model bench's deck with X and Y held tries gmin stepping before source stepping again. With four reference cells its operating points failed source stepping at ss_cold and then the transient fallback too, while gmin stepping found them, and at ff_hot the reverse. Which method fails moved with small changes to the start-up (five cells failed at ff_hot instead), so the deck keeps both. That was not enough: the model grid record on commit 207db41 found no operating point at tt, -40 C, where gmin stepping, source stepping and the transient fallback all failed after 9 minutes. The deck now also sets a nodeset of kick at vss, where the start-up rests in every operating point. The same deck then converged at once (35 s), the model's rows at the three corners of CI came out as in the CI run of 207db41 to every printed digit, and the parameters at tt moved in their seventh digit.
@@ -30,3 +30,7 @@ Each was run in probe decks on the tree after commit 73d7e31, with the ramp star
 - With the diode biased and a reference that followed the code's upper bits (4 cells, and 4, 2 and 1 more switched by code4, code3 and code2), kick let go at 0.64 to 0.78 of the final current at every code, and the worst start was 0.73 us (commit e978fef). But a code step could then set kick during a trim: from code 0 to 16 the cells go from 4 to 8 while the copy still carries 5.3 until the mirror follows. With four fixed cells a code step never sets it, and the worst start is 0.76 us, which is the design.
 
 The bench's 48 starts then settle in 0.76 us or less (probe decks, all three corners), the latest at ss_cold, 85 C, code 31, ramp start, 1 pF. The clean-clone CI run of commit 207db41 gives the same: 0.27 to 0.76 us over the 48 starts, 0.758 us at worst there, with the servo's margins at 59.4 deg (slowest driving stage) and 76.5 deg (fastest), both at ff_hot, -40 C, code 31. The servo's margins moved by at most 2.5 deg (cmloop at the three corners), and the model's parameters at tt by at most 0.4 % (gx_extra, the small conductance at X besides the units).
+
+## The design review
+
+Commit b5d7057 wrote the design review again with its new row in place of everything after the first table's sixth row, which deleted 35 rows in six tables while the introduction still named them. Commit 207db41 restored the file of commit d6bf8d6 and appended the row as the sixth table's seventh.
