@@ -174,7 +174,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make y-node` | Y's net conductance and the gain at codes 0, trimmed and 31 at every corner, into doc/records/y-node.md |
 | `make ibias-tolerance` | the trim at the two pairings of ibias and the driver's offset that bind the trim range, and at the fast cold end with each alone and with neither, ten mismatch samples each, into doc/records/ibias-tolerance.md |
 
-`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 4b698f0 with an empty HOME and no other jobs on the machine, it took 23 min 33 s on 8 cores and 133.9 core-minutes of CPU time (user and system, from `time bash .ci/run`). A clean-clone run of commit 207db41, whose benches differ only in the model bench's starting point for one operating point, took 21 min 36 s and 128.3 core-minutes, with the same figures, and one of commit 4913751, which changed only documents, 22 min 51 s and 132.7. On a machine with 2 cores that CPU time alone takes 67 minutes with both cores busy, within CI's 120. Both are over the 120 core-minutes that the CI budget of the Architecture of the 250 MHz gm-C channel filter (Beyond the specification) allows before the two modes add their rows (115.6 on commit b7ea6a1, before the mirror's start-up), and the miss stands in signoff/pending. In the run of 4b698f0, signoff/filter.toml took about 128 of them (125.3 in its run folders and 2.9 in Icarus runs from the checkout), signoff/lpf_core.toml about 0.3, and the unit tests, the layout and the Python setup under 1; the other 4.8 went to processes too short for the poll below to see. The figures above come from that run. The three largest benches by CPU time, summed over their runs (each process's CPU time read from /proc every half second while the run went on): the trim bench 27.2 core-minutes over its 19 runs, cosim 25.0 over its three corners (8.2 to 8.4 a corner), and startup 17.2 over its six runs (8 starts each, at most 3.1 a run). The cosim bench's time-out is 27 minutes, three times its CPU time at a 150 ps limit on an earlier tree and just over three times that of this run, and every other bench's run takes less than a third of the default 30 minutes (note on CI past its CPU budget).
+`.ci/run` installs the Python packages and calls `make test`. On a clean clone of commit 4b698f0 with an empty HOME and no other jobs on the machine, it took 23 min 33 s on 8 cores and 133.9 core-minutes of CPU time (user and system, from `time bash .ci/run`). A clean-clone run of commit 207db41, whose benches differ only in the model bench's starting point for one operating point, took 21 min 36 s and 128.3 core-minutes, with the same figures; runs of commits 4913751 and cc1a360, which changed only documents, took 22 min 51 s and 132.7, and 25 min 48 s and 150.8, the last with every process slower on the same machine. On a machine with 2 cores 150.8 core-minutes take 75 minutes with both cores busy, within CI's 120. Both are over the 120 core-minutes that the CI budget of the Architecture of the 250 MHz gm-C channel filter (Beyond the specification) allows before the two modes add their rows (115.6 on commit b7ea6a1, before the mirror's start-up), and the miss stands in signoff/pending. In the run of 4b698f0, signoff/filter.toml took about 128 of them (125.3 in its run folders and 2.9 in Icarus runs from the checkout), signoff/lpf_core.toml about 0.3, and the unit tests, the layout and the Python setup under 1; the other 4.8 went to processes too short for the poll below to see. The figures above come from that run. The three largest benches by CPU time, summed over their runs (each process's CPU time read from /proc every half second while the run went on): the trim bench 27.2 core-minutes over its 19 runs, cosim 25.0 over its three corners (8.2 to 8.4 a corner), and startup 17.2 over its six runs (8 starts each, at most 3.1 a run). In the run of cc1a360 a cosim corner took up to 596 s from its deck to its last file, more than a third of the 27 minutes that the bench then allowed, so its time-out is now 36 minutes; every other bench's run took less than a third of the default 30 minutes (startup, the longest, up to 230 s) (note on CI past its CPU budget).
 
 ## Benches
 
@@ -195,7 +195,7 @@ Every bench is a plain ngspice deck under `benches/` around `benches/fixture.spi
 | rules (signoff/filter.toml) | lub_max_um and the wide-line space margins of the drawn core, from layout/rules.py |
 | model (benches/model.py) | fc_error_pct and code_difference: the model, with its parameters from this run's block simulations, against the transistors at the same corner (below); fc_error_code0_pct and fc_error_code31_pct at the ends of the range; gm2_units and gm3_units, the unit counts measured in the filter |
 | rtl (benches/rtl.py) | failures, reset_unknown_outputs, scaled_gm_code_error, missing_flagged, garbled_flagged from tb/trim_sar_tb.sv around the model, no corners |
-| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached. A corner takes 490 to 530 CPU-seconds (`signoff sim` of each corner on commit 7cce892 with the present deck), so the bench's time-out is 27 minutes, three times that |
+| cosim | fc_mhz, done_without_fail, code and trim_us: trim_sar in d_cosim trims the transistor filter, then AC at the code reached. A corner took 492 to 506 CPU-seconds in the CI run of 4b698f0 and up to 596 s in that of cc1a360, so the bench's time-out is 36 minutes, three times 12 |
 | flow (benches/flow.py) | route_violations, setup_slack_ns and hold_slack_ns, worst of the slow and fast corners with a 5 % derate, from the stock flow's reports, no corners |
 
 ## The model and its bench

@@ -19,6 +19,6 @@ The fixes change step limits and stop times only. No row, corner, temperature or
 
 With these limits, the clean-clone `.ci/run` of commit b7ea6a1 on an otherwise idle machine took 115.6 core-minutes in all, about 112.3 of them in signoff/filter.toml. Summed over their runs (each process's CPU time read from /proc every half second): trim 23.2, cosim 21.9 (7.1 to 7.4 a corner, against its 27-minute time-out), startup 12.9 and hd3 11.2 core-minutes.
 
-With the mirror's start-up in tune_dac and the servo's cascodes on vref, the clean-clone `.ci/run` took 128.3 core-minutes on commit 207db41 and 133.9 on commit 4b698f0, whose benches differ only in the model bench's starting point for one operating point; both ran on an otherwise idle machine and gave the same figures. That is over the 120 core-minutes that the CI budget of the Architecture of the 250 MHz gm-C channel filter (Beyond the specification) allows before the two modes add their rows, and the miss stands in signoff/pending. Summed over their runs in the run of 4b698f0: trim 27.2, cosim 25.0 (8.2 to 8.4 a corner), startup 17.2 and hd3 12.1 core-minutes. Against the run of b7ea6a1 the trim, cosim and hd3 benches took 8 to 17 % more, about the 13 % more Newton iterations that a sweep of eight codes at tt, 85 C counted for the start-up and the cascodes (note on common-mode settling with a rising bias current), and startup 33 % more, since it now runs 48 starts at a 1 ns limit where it ran 24 at 500 ps. A run of commit 4913751, which changed only documents, took 132.7.
+With the mirror's start-up in tune_dac and the servo's cascodes on vref, the clean-clone `.ci/run` took 128.3 core-minutes on commit 207db41 and 133.9 on commit 4b698f0, whose benches differ only in the model bench's starting point for one operating point; both ran on an otherwise idle machine and gave the same figures. That is over the 120 core-minutes that the CI budget of the Architecture of the 250 MHz gm-C channel filter (Beyond the specification) allows before the two modes add their rows, and the miss stands in signoff/pending. Summed over their runs in the run of 4b698f0: trim 27.2, cosim 25.0 (8.2 to 8.4 a corner), startup 17.2 and hd3 12.1 core-minutes. Against the run of b7ea6a1 the trim, cosim and hd3 benches took 8 to 17 % more, about the 13 % more Newton iterations that a sweep of eight codes at tt, 85 C counted for the start-up and the cascodes (note on common-mode settling with a rising bias current), and startup 33 % more, since it now runs 48 starts at a 1 ns limit where it ran 24 at 500 ps. Runs of commits 4913751 and cc1a360, which changed only documents, took 132.7 and 150.8, the last on the same idle machine with every process slower: its cosim corners took 578 to 596 s from deck to last file, over a third of the 27-minute time-out, which is now 36 minutes (three times 12, a fifth above the slowest).
 
 One attempt was measured and not taken: the startup bench at a 2 ns limit took 250 CPU-seconds at ss_cold against 350 at 1 ns (`signoff sim` of both temperature ends on commit 4913751), which would save about 5 core-minutes of CI, still over 120, while every settling time read up to 0.9 ns (0.14 %) earlier. The rest of the rise is the start-up's and the cascodes' Newton iterations in every bench, which a change to the circuit or a shorter sweep in the trim, cosim and ac benches would have to take back. No bench was shortened for it.
